@@ -1,0 +1,162 @@
+import sys
+import time
+
+from . import deck, figures, solve, spectrum
+from .deck import MAIN, SECOND, Run, Segment
+
+TRIM_FREQUENCY = 813.5e6
+BAND = [800e6, 813.5e6, 827e6]
+REFINEMENTS = 2
+PATHS = ("i", "q")
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+class Trim:
+    """The trim procedure at one corner: basis, solve, verify and at most two refinements."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.transients = 0
+        self.seconds = 0.0
+
+    def simulate(self, run):
+        began = time.monotonic()
+        table = deck.simulate(run, self.corner)
+        self.seconds += time.monotonic() - began
+        self.transients += 1
+        return deck.phasors(run, table)
+
+    def measure(self, codes, frequency, name):
+        """Figures of the tripler at one code and frequency, with the summing-node residuals."""
+        run = Run(frequency, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name)
+        found = self.simulate(run)[0]
+        result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
+        result["power_mw"] = found["supply"][0].real * self.corner.vdd * 1e3
+        result["paths"] = {path: figures.path_figures(found[f"out_{path}"], found[f"lo_{path}"]) for path in PATHS}
+        result["residual"] = {path: found[f"sum_{path}"][1] for path in PATHS}
+        return result
+
+    def run(self):
+        """Codes trimmed at TRIM_FREQUENCY, and the measurement at that code and frequency."""
+        zero = {}
+        main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
+        second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
+        segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
+                    Segment(second, deck.STEP_SETTLE_PERIODS)]
+        found = self.simulate(Run(TRIM_FREQUENCY, segments, "trim_basis"))
+
+        # Basis and solve per path, at the summing node where the sum is linear
+        self.basis, self.clamped, self.solved, self.raw = {}, 0, True, {}
+        codes = {}
+        for path in PATHS:
+            vectors = solve.basis(*(segment[f"sum_{path}"][1] for segment in found))
+            self.basis[path] = vectors
+            self.raw[path] = figures.path_figures(found[0][f"out_{path}"], found[0][f"lo_{path}"])
+            self.raw[path]["sum_hrr1_db"] = figures.db(abs(found[0][f"sum_{path}"][3]) / abs(found[0][f"sum_{path}"][1]))
+            try:
+                values = solve.solve(*vectors)
+            except ValueError:
+                self.solved, values = False, (0.0, 0.0)
+            (main_code, main_clamped), (second_code, second_clamped) = solve.quantise(values[0]), solve.quantise(values[1])
+            self.clamped += main_clamped + second_clamped
+            codes[MAIN[path]], codes[SECOND[path]] = main_code, second_code
+
+        # Verify, then refine the paths whose residual exceeds the rounding bound
+        tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
+        for step in range(REFINEMENTS):
+            latest_codes, latest = tried[-1]
+            codes = dict(latest_codes)
+            for path in PATHS:
+                feedthrough, main_vector, second_vector = self.basis[path]
+                code = (latest_codes[MAIN[path]], latest_codes[SECOND[path]])
+                better = solve.refine(code, latest["residual"][path], main_vector, second_vector) if self.solved else None
+                if better:
+                    codes[MAIN[path]], codes[SECOND[path]] = better
+            if codes == latest_codes or any(codes == earlier for earlier, _ in tried):
+                break
+            tried.append((dict(codes), self.measure(codes, TRIM_FREQUENCY, f"trim_refine{step + 1}")))
+
+        # Best code per path by the HRR1 at the output
+        best = {path: max(tried, key=lambda entry: entry[1]["paths"][path]["hrr1_db"]) for path in PATHS}
+        codes = {key: best[path][0][key] for path in PATHS for key in (MAIN[path], SECOND[path])}
+        chosen = next((result for earlier, result in tried if earlier == codes), None)
+        if chosen is None:
+            chosen = self.measure(codes, TRIM_FREQUENCY, "trim_final")
+        self.codes = codes
+        return codes, chosen
+
+    def report(self):
+        for (path, axis), prefix in deck.AXES.items():
+            say(f"code_{prefix[1:]}", self.codes[(path, axis)])
+        say("codes_clamped", self.clamped)
+        say("trim_solved", int(self.solved))
+        for path in PATHS:
+            say(f"raw_hrr1_{path}_db", self.raw[path]["hrr1_db"])
+            say(f"raw_sum_hrr1_{path}_db", self.raw[path]["sum_hrr1_db"])
+            feedthrough, main_vector, second_vector = self.basis[path]
+            say(f"feedthrough_{path}_lsb", abs(feedthrough) / abs(main_vector) if abs(main_vector) else float("inf"))
+
+
+def print_figures(result, suffix=""):
+    for name in ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db"):
+        say(name.replace("_d", f"{suffix}_d", 1) if suffix else name, result[name])
+
+
+def tripler(corner):
+    """Trim at the band centre, then measure across the band."""
+    trim = Trim(corner)
+    codes, centre = trim.run()
+    trim.report()
+    results = []
+    for frequency in BAND:
+        result = centre if frequency == TRIM_FREQUENCY else trim.measure(codes, frequency, f"band_{frequency / 1e6:.1f}")
+        print_figures(result, f"_{frequency / 1e6:.0f}")
+        results.append(result)
+    print_figures(figures.worst_of([{name: result[name] for name in ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db")}
+                                    for result in results]))
+    say("power_mw", centre["power_mw"])
+    say("transients", trim.transients)
+    say("sim_seconds", trim.seconds)
+
+
+def held(corner):
+    """Trim at 27 C and 1.2 V with this process and passives, then measure at this supply and temperature."""
+    trim = Trim(corner.at(1.2, 27))
+    codes, _ = trim.run()
+    trim.report()
+    measurement = Trim(corner)
+    result = measurement.measure(codes, TRIM_FREQUENCY, "held")
+    print_figures(result)
+    say("transients", trim.transients + measurement.transients)
+
+
+def mismatch(corner):
+    """One mismatch sample: trim and measure at the band centre."""
+    trim = Trim(corner)
+    codes, centre = trim.run()
+    trim.report()
+    print_figures(centre)
+    say("power_mw", centre["power_mw"])
+    say("transients", trim.transients)
+
+
+BENCHES = {"tripler": tripler, "held": held, "mismatch": mismatch}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m lotrim.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](deck.Corner.from_environment())
+    except (deck.SimulationError, spectrum.RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
