@@ -64,13 +64,13 @@ class Trim:
             self.clamped += main_clamped + second_clamped
             codes[MAIN[path]], codes[SECOND[path]] = main_code, second_code
 
-        # Verify, then refine the paths whose residual exceeds the rounding bound
+        # Verify, then solve again around the verified code while that moves it
         tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
         for step in range(REFINEMENTS):
             latest_codes, latest = tried[-1]
             codes = dict(latest_codes)
             for path in PATHS:
-                feedthrough, main_vector, second_vector = self.basis[path]
+                _, main_vector, second_vector = self.basis[path]
                 code = (latest_codes[MAIN[path]], latest_codes[SECOND[path]])
                 better = solve.refine(code, latest["residual"][path], main_vector, second_vector) if self.solved else None
                 if better:
