@@ -131,10 +131,12 @@ def sources(run, vdd):
                 points += [f"{start:.6g} {before[pin] * vdd:g}", f"{start + CODE_EDGE:.6g} {after[pin] * vdd:g}"]
         lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
 
-    # Mixer LO port load
-    for pin in ("outip", "outin", "outqp", "outqn"):
-        lines.append(f"C{pin} {pin} 0 {LOAD_FARADS:g}")
-    return lines
+    return lines + loads()
+
+
+def loads():
+    """The mixer LO port on each output."""
+    return [f"C{pin} {pin} 0 {LOAD_FARADS:g}" for pin in ("outip", "outin", "outqp", "outqn")]
 
 
 def instance():
@@ -143,11 +145,16 @@ def instance():
     return "Xdut " + " ".join(pins) + " tripler"
 
 
+def preamble(title, corner):
+    """Title, corner header, the cells, the parents and the tripler instance of a testbench."""
+    lines = [f"tripler {title}", corner.header.rstrip(), f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
+    return lines + [instance()]
+
+
 def text(run, corner, table):
     period = 1.0 / run.frequency
-    lines = [f"tripler {run.name}", corner.header.rstrip(), f'.include "{corner.netlist}"']
-    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
-    lines += [instance(), *sources(run, corner.vdd)]
+    lines = [*preamble(run.name, corner), *sources(run, corner.vdd)]
     lines += [".options method=gear reltol=1e-4",
               f".tran {period / STEPS_PER_PERIOD:.4g} {run.stop + period / STEPS_PER_PERIOD:.9g} 0 {period / STEPS_PER_PERIOD:.4g}",
               ".save " + " ".join(f"v({node})" for node in SAVED) + " i(vdd)",

@@ -37,14 +37,15 @@ def column(device, quantity):
     return re.sub(r"\W", "_", f"{device}_{quantity}")
 
 
+PROBED = [(device, kind, quantity) for members in GROUPS.values() for device, kind in members for quantity in ("ids", "vds", "vdss")]
+
+
 def probe_deck(run, corner, table):
     """The measurement deck with device currents, Vds and Vdsat of path I saved as well."""
-    devices = [entry for members in GROUPS.values() for entry in members]
     text = deck.text(run, corner, table)
-    saves = " ".join(probe_name(device, kind, quantity) for device, kind in devices for quantity in ("ids", "vds", "vdss"))
-    lets = [f"let {column(device, quantity)} = {probe_name(device, kind, quantity)}"
-            for device, kind in devices for quantity in ("ids", "vds", "vdss")]
-    names = " ".join(column(device, quantity) for device, _ in devices for quantity in ("ids", "vds", "vdss"))
+    saves = " ".join(probe_name(device, kind, quantity) for device, kind, quantity in PROBED)
+    lets = [f"let {column(device, quantity)} = {probe_name(device, kind, quantity)}" for device, kind, quantity in PROBED]
+    names = " ".join(column(device, quantity) for device, _, quantity in PROBED)
     text = text.replace("\n.control\n", f"\n.save {saves}\n.control\n", 1)
     text = text.replace(f"wrdata {table} ", "\n".join(lets) + f"\nrusage all\nwrdata {table} {names} ", 1)
     return text
@@ -96,14 +97,12 @@ def summing_capacitance(corner):
     """
     name = "review_ac"
     third = 3 * TRIM_FREQUENCY
-    lines = [f"tripler summing node {name}", corner.header.rstrip(), f'.include "{corner.netlist}"']
-    lines += [f'.include "{deck.ROOT / parent}"' for parent in deck.PARENTS]
-    lines.append(deck.instance())
+    lines = deck.preamble(name, corner)
     lines += [f"Vdd vdd 0 {corner.vdd:g}", f"Ven en 0 {corner.vdd:g}"]
     lines += [f"R{pin} lo_mid {pin} {deck.LO_SOURCE_OHMS}" for pin in ("loip", "loin", "loqp", "loqn")]
     lines += [f"Vlo lo_mid 0 {corner.vdd / 2:g}"]
     lines += [f"V{pin} {pin} 0 0" for pin in deck.code_pins({})]
-    lines += [f"C{pin} {pin} 0 {deck.LOAD_FARADS:g}" for pin in ("outip", "outin", "outqp", "outqn")]
+    lines += deck.loads()
     lines += ["Iinjp 0 xdut.xpi.s_p DC 0 AC 0.5", "Iinjn 0 xdut.xpi.s_n DC 0 AC -0.5",
               ".control", f"ac lin 1 {third:.6g} {third:.6g}",
               "let admittance = 1 / (v(xdut.xpi.s_p) - v(xdut.xpi.s_n))",
@@ -128,8 +127,7 @@ def main():
         run = Run(TRIM_FREQUENCY, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], "review_probe")
         table_path = corner.folder / "review_probe.txt"
         text = deck.ngspice(corner.folder, "review_probe", probe_deck(run, corner, table_path.name))
-        devices = [entry for members in GROUPS.values() for entry in members]
-        table = spectrum.read_table(table_path, [column(device, quantity) for device, _ in devices for quantity in ("ids", "vds", "vdss")])
+        table = spectrum.read_table(table_path, [column(device, quantity) for device, _, quantity in PROBED])
         start = run.stop - PROBE_PERIODS / TRIM_FREQUENCY
 
         for name, value in core_figures(table, start, TRIM_FREQUENCY).items():
