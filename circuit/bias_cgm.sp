@@ -1,4 +1,4 @@
-.subckt bias_cgm VDD VSS EN ICORE_I ICORE_Q ISW_I ISW_Q IOUT_I IOUT_Q IFOLD_I IFOLD_Q ICAS_I ICAS_Q ITUNE_I ITUNE_Q
+.subckt bias_cgm VDD VSS EN ISW_I ISW_Q IOUT_I IOUT_Q IFOLD_I IFOLD_Q ICAS_I ICAS_Q
 
 * ENABLE INVERTER
 xinv_p en_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum logic
@@ -9,7 +9,7 @@ xcore_p1 nbias pbias VDD VDD sg13_lv_pmos w=4u l=1u $ W/L 4, small gate load kee
 xcore_p2 pbias pbias VDD VDD sg13_lv_pmos w=4u l=1u $ matches xcore_p1
 xcore_n1 nbias nbias VSS VSS sg13_lv_nmos w=1u l=2u $ W/L 0.5, strong inversion for the gm law
 xcore_n2 pbias nbias degen VSS sg13_lv_nmos w=4u l=2u ng=4 $ four units of xcore_n1, K = 4
-xcore_r degen VSS VSS rppd w=1u l=62u $ about 16 kohm, sets 10 uA at tt
+xcore_r degen VSS VSS rsil w=0.5u l=58.7u b=19 $ about 16 kohm, sets 10 uA at tt; its +3100 ppm/K holds the current flat over temperature
 
 * START-UP
 * The kick pulls pbias low until the sense copy outruns the weak pull-down. The NOR
@@ -45,10 +45,6 @@ xsource_p2 psource psource source_foot_p VDD sg13_lv_pmos w=64u l=0.5u ng=8 $ fo
 * Every output is a self-cascode pair. The wide upper device holds the drain of the
 * lower one near 0.1 V, which raises the output resistance several times over a
 * single device without costing compliance.
-xcore_i1 core_i_foot psource VDD VDD sg13_lv_pmos w=4u l=1u $ W/L 4 at 10 uA, saturated at 0.3 V
-xcore_i2 ICORE_I psource core_i_foot VDD sg13_lv_pmos w=16u l=0.5u ng=2 $ W/L 32, upper of the pair
-xcore_q1 core_q_foot psource VDD VDD sg13_lv_pmos w=4u l=1u $ as xcore_i1
-xcore_q2 ICORE_Q psource core_q_foot VDD sg13_lv_pmos w=16u l=0.5u ng=2 $ as xcore_i2
 xsw_i1 sw_i_foot psource VDD VDD sg13_lv_pmos w=4u l=1u $ as xcore_i1
 xsw_i2 ISW_I psource sw_i_foot VDD sg13_lv_pmos w=16u l=0.5u ng=2 $ as xcore_i2
 xsw_q1 sw_q_foot psource VDD VDD sg13_lv_pmos w=4u l=1u $ as xcore_i1
@@ -59,17 +55,13 @@ xout_q1 out_q_foot psource VDD VDD sg13_lv_pmos w=4u l=1u $ as xcore_i1
 xout_q2 IOUT_Q psource out_q_foot VDD sg13_lv_pmos w=16u l=0.5u ng=2 $ as xcore_i2
 
 * SINK OUTPUTS
-xfold_i1 fold_i_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ W/L 1 at 10 uA, saturated at 0.2 V
-xfold_i2 IFOLD_I nsink fold_i_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ W/L 32, upper of the pair
-xfold_q1 fold_q_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xfold_i1
-xfold_q2 IFOLD_Q nsink fold_q_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xfold_i2
-xcas_i1 cas_i_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xfold_i1
-xcas_i2 ICAS_I nsink cas_i_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xfold_i2
-xcas_q1 cas_q_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xfold_i1
-xcas_q2 ICAS_Q nsink cas_q_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xfold_i2
-xtune_i1 tune_i_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xfold_i1
-xtune_i2 ITUNE_I nsink tune_i_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xfold_i2
-xtune_q1 tune_q_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xfold_i1
-xtune_q2 ITUNE_Q nsink tune_q_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xfold_i2
+xfold_i1 fold_i_foot nsink VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ four sink output units, 40 uA to the fold reference
+xfold_i2 IFOLD_I nsink fold_i_foot VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ four sink output units
+xfold_q1 fold_q_foot nsink VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ as xfold_i1
+xfold_q2 IFOLD_Q nsink fold_q_foot VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ as xfold_i2
+xcas_i1 cas_i_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ W/L 1 at 10 uA, saturated at 0.2 V
+xcas_i2 ICAS_I nsink cas_i_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ W/L 32, upper of the pair
+xcas_q1 cas_q_foot nsink VSS VSS sg13_lv_nmos w=2u l=2u $ as xcas_i1
+xcas_q2 ICAS_Q nsink cas_q_foot VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ as xcas_i2
 
 .ends bias_cgm

@@ -2,13 +2,18 @@
 
 * FOLD REFERENCE
 * The reference device is cascoded like the common-gate pair, so it sits at
-* the fold sources' own low Vsd and the 70:1 ratio holds at every corner.
-XMFR fold_ref IB_FOLD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one finger of a fold source
-XMFC IB_FOLD IB_CAS fold_ref VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ at the common-gate pair's mean density, 5 uA/um
+* the fold sources' own low Vsd and the 20:1 ratio holds at every corner. It is
+* four separate fingers because a short device's length spread does not shrink
+* with width, and a single finger set the two paths' fold currents 2% apart.
+XMFR1 fold_ref IB_FOLD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one fold finger
+XMFR2 fold_ref IB_FOLD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one fold finger
+XMFR3 fold_ref IB_FOLD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one fold finger
+XMFR4 fold_ref IB_FOLD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one fold finger
+XMFC IB_FOLD IB_CAS fold_ref VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ at the common-gate pair's mean density, 5 uA/um
 
 * FOLD SOURCES
-XMF1 IN_P IB_FOLD VDD VDD sg13_lv_pmos w=210u l=0.13u ng=70 $ 70 fingers, 1.2x the peak core current of one side
-XMF2 IN_N IB_FOLD VDD VDD sg13_lv_pmos w=210u l=0.13u ng=70 $ 70 fingers, 1.2x the peak core current of one side
+XMF1 IN_P IB_FOLD VDD VDD sg13_lv_pmos w=240u l=0.13u ng=80 $ 80 fingers, 1.2x the peak core and tuner current of one side
+XMF2 IN_N IB_FOLD VDD VDD sg13_lv_pmos w=240u l=0.13u ng=80 $ 80 fingers, 1.2x the peak core and tuner current of one side
 
 * CASCODE BIAS
 * The triode drop alone tracks the fold Vdsat too weakly at ss_cold. The diode

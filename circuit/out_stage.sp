@@ -14,14 +14,18 @@ XKN IN_N TAP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ S at 0.57 V ss_cold, 0.4
 XREF IB_OUT IB_OUT VSS VSS sg13_lv_nmos w=4u l=0.5u $ one cell, sinks IB_OUT
 XED ENB IB_OUT VSS VSS sg13_lv_nmos w=4u l=0.5u $ one cell, 10 uA against the pull-up
 XEW ENB VSS VDD VDD sg13_lv_pmos w=0.3u l=8u $ about 1 uA pull-up
-XES RTOP ENB VDD VDD sg13_lv_pmos w=4u l=0.13u $ a few mV at 48 uA
+XES RTOP ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ a few mV at 0.19 mA
 
 * TAIL REFERENCE
 * The tails follow (VDD - Vgs) over rppd rather than IB_OUT, so every load drop
 * is a fixed share of the headroom. This holds the gain at ss_cold and the
 * tail margin at ff_hot_lv, which a constant-gm current cannot do at once.
-XRR RTOP NREF VSS rppd w=0.5u l=27.64u $ 14.5 kohm, 48 uA at tt
-XNT NREF NREF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 $ four tail cells
+* Every tail of the path mirrors XNT, so its mismatch moves the phase of all
+* five stages at once (0.3 deg per percent of tail current at tt). XNT and
+* every tail therefore use two fingers per cell, which also lowers the tails'
+* Vdsat at 85 C and 1.08 V.
+XRR RTOP NREF VSS rppd w=2u l=28.6u $ 3.8 kohm, 0.23 mA at tt
+XNT NREF NREF VSS VSS sg13_lv_nmos w=128u l=0.5u ng=32 $ 16 tail cells of two fingers
 
 * GATE BIAS REPLICA
 XMP PBIAS IB_OUT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ two cells, 20 uA
@@ -35,49 +39,62 @@ XRB BIASR VSS VSS rppd w=0.5u l=18.98u $ 10 kohm, 0.2 V under the first pair's s
 * high pass near 1.2 GHz that takes 4 dB off the fundamental against 3fo.
 XCP IN_P G0P cap_cmim w=7.75u l=7.75u $ 90 fF
 XCN IN_N G0N cap_cmim w=7.75u l=7.75u $ 90 fF
-XRGP BIASP G0P VSS rppd w=0.5u l=2.25u $ 1.3 kohm
-XRGN BIASP G0N VSS rppd w=0.5u l=2.25u $ 1.3 kohm
+XRGP BIASP G0P VSS rppd w=2u l=9.73u $ 1.3 kohm, wide for matching
+XRGN BIASP G0N VSS rppd w=2u l=9.73u $ 1.3 kohm, wide for matching
 
 * GAIN STAGES
 * Each stage has split tails joined by a capacitor, a high pass near gm/(4 pi C)
-* (1.5 to 2 GHz at tt, lower at ss_cold where the gain is needed). The stages
-* invert, so four of them keep OUT_P in phase with IN_P.
-X0P G1N G0P S0P VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 20 uA/um at tt
-X0N G1P G0N S0N VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 20 uA/um at tt
-X0TP S0P NREF VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 cells, 0.2 mA
-X0TN S0N NREF VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 cells, 0.2 mA
-X0C S0P S0N cap_cmim w=7.75u l=7.75u $ 90 fF
+* (2 to 3 GHz at tt, lower at ss where gm falls). The caps are sized for
+* fundamental rejection at ss, which sets HRR1 there. The loads are
+* capacitive at 3fo, so the pairs run dense and narrow to keep the next gate
+* light. The stages invert, so five of them with the output pair's drains as
+* drawn keep OUT_P in phase with IN_P.
+X0P G1N G0P S0P VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 25 uA/um at tt, narrow for bandwidth
+X0N G1P G0N S0N VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 25 uA/um at tt, narrow for bandwidth
+X0TP S0P NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.2 mA
+X0TN S0N NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.2 mA
+X0C S0P S0N cap_cmim w=6.25u l=6.25u $ 60 fF, corner above fo at ss
 X0KP G0P G1P cap_cmim w=1.41u l=1.41u $ 3 fF, cancels Cgd
 X0KN G0N G1N cap_cmim w=1.41u l=1.41u $ 3 fF, cancels Cgd
-X0RP VDD G1N VSS rppd w=1u l=8.6u $ 2.3 kohm, 0.45 V drop at tt
-X0RN VDD G1P VSS rppd w=1u l=8.6u $ 2.3 kohm, 0.45 V drop at tt
+X0RP VDD G1N VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.41 V drop at tt, wide for matching
+X0RN VDD G1P VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.41 V drop at tt, wide for matching
 
-X1P G2N G1P S1P VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ 18 uA/um at tt
-X1N G2P G1N S1N VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ 18 uA/um at tt
-X1TP S1P NREF VSS VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 cells, 0.22 mA
-X1TN S1N NREF VSS VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 cells, 0.22 mA
-X1C S1P S1N cap_cmim w=8.56u l=8.56u $ 110 fF
+X1P G2N G1P S1P VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 22 uA/um at tt, narrow for bandwidth
+X1N G2P G1N S1N VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 22 uA/um at tt, narrow for bandwidth
+X1TP S1P NREF VSS VSS sg13_lv_nmos w=144u l=0.5u ng=36 $ 18 cells, 0.22 mA
+X1TN S1N NREF VSS VSS sg13_lv_nmos w=144u l=0.5u ng=36 $ 18 cells, 0.22 mA
+X1C S1P S1N cap_cmim w=6.9u l=6.9u $ 70 fF, corner above fo at ss
 X1KP G1P G2P cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
 X1KN G1N G2N cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
-X1RP VDD G2N VSS rppd w=1u l=7.25u $ 1.95 kohm, 0.42 V drop at tt
-X1RN VDD G2P VSS rppd w=1u l=7.25u $ 1.95 kohm, 0.42 V drop at tt
+X1RP VDD G2N VSS rppd w=2u l=13.34u $ 1.75 kohm, 0.39 V drop at tt, wide for matching
+X1RN VDD G2P VSS rppd w=2u l=13.34u $ 1.75 kohm, 0.39 V drop at tt, wide for matching
 
-X2P G3N G2P S2P VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ 19 uA/um at tt
-X2N G3P G2N S2N VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ 19 uA/um at tt
-X2TP S2P NREF VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 $ 25 cells, 0.3 mA
-X2TN S2N NREF VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 $ 25 cells, 0.3 mA
-X2C S2P S2N cap_cmim w=9.83u l=9.83u $ 145 fF
+X2P G3N G2P S2P VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ 26 uA/um at tt, narrow for bandwidth
+X2N G3P G2N S2N VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ 26 uA/um at tt, narrow for bandwidth
+X2TP S2P NREF VSS VSS sg13_lv_nmos w=200u l=0.5u ng=50 $ 25 cells, 0.31 mA
+X2TN S2N NREF VSS VSS sg13_lv_nmos w=200u l=0.5u ng=50 $ 25 cells, 0.31 mA
+X2C S2P S2N cap_cmim w=7.92u l=7.92u $ 95 fF, corner above fo at ss
 X2KP G2P G3P cap_cmim w=1.83u l=1.83u $ 5 fF, cancels Cgd
 X2KN G2N G3N cap_cmim w=1.83u l=1.83u $ 5 fF, cancels Cgd
-X2RP VDD G3N VSS rppd w=1u l=5.52u $ 1.5 kohm, 0.46 V drop at tt
-X2RN VDD G3P VSS rppd w=1u l=5.52u $ 1.5 kohm, 0.46 V drop at tt
+X2RP VDD G3N VSS rppd w=2u l=10.16u $ 1.35 kohm, 0.42 V drop at tt, wide for matching
+X2RN VDD G3P VSS rppd w=2u l=10.16u $ 1.35 kohm, 0.42 V drop at tt, wide for matching
+
+X3P G4N G3P S3P VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 23 uA/um at tt, narrow for bandwidth
+X3N G4P G3N S3N VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 23 uA/um at tt, narrow for bandwidth
+X3TP S3P NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.18 mA
+X3TN S3N NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.18 mA
+X3C S3P S3N cap_cmim w=6.25u l=6.25u $ 60 fF, corner above fo at ss
+X3KP G3P G4P cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
+X3KN G3N G4N cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
+X3RP VDD G4N VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
+X3RN VDD G4P VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
 
 * OUTPUT PAIR
-X3P OUT_N G3P S3 VSS sg13_lv_nmos w=28u l=0.13u ng=7 $ switches fully with 0.3 V at tt
-X3N OUT_P G3N S3 VSS sg13_lv_nmos w=28u l=0.13u ng=7 $ switches fully with 0.3 V at tt
-X3T S3 NREF VSS VSS sg13_lv_nmos w=480u l=0.5u ng=120 $ 120 cells, 1.4 mA
-X3KP G3P OUT_P cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
-X3KN G3N OUT_N cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
-X3RP VDD OUT_N VSS rppd w=2u l=4.06u $ R_L 560 ohm, output pole near 3fo with 100 fF
-X3RN VDD OUT_P VSS rppd w=2u l=4.06u $ R_L 560 ohm, output pole near 3fo with 100 fF
+X4P OUT_N G4P S4 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G4 light
+X4N OUT_P G4N S4 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G4 light
+X4T S4 NREF VSS VSS sg13_lv_nmos w=920u l=0.5u ng=230 $ 115 cells, 1.4 mA, sets the 3fo swing at ss_cold
+X4KP G4P OUT_P cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
+X4KN G4N OUT_N cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
+X4RP VDD OUT_N VSS rppd w=2u l=4.9u $ R_L 670 ohm, output pole below 3fo with 100 fF, 0.47 V drop
+X4RN VDD OUT_P VSS rppd w=2u l=4.9u $ R_L 670 ohm, output pole below 3fo with 100 fF, 0.47 V drop
 .ends out_stage

@@ -3,19 +3,19 @@
 + CQI6 CQI5 CQI4 CQI3 CQI2 CQI1 CQI0 CQQ6 CQQ5 CQQ4 CQQ3 CQQ2 CQQ1 CQQ0
 
 * BIAS
-Xbias VDD VSS EN icore_i icore_q isw_i isw_q iout_i iout_q ifold_i ifold_q icas_i icas_q itune_i itune_q bias_cgm
+Xbias VDD VSS EN isw_i isw_q iout_i iout_q ifold_i ifold_q icas_i icas_q bias_cgm
 
 * PATH I
 * Doubles LO_Q and switches with LO_I, so its main cancellation axis is I.
-Xpi LOIP LOIN LOQP LOQN LOIP LOIN LOQP LOQN OUTIP OUTIN
+Xpi LOIP LOIN LOQP LOQN OUTIP OUTIN
 + CII6 CII5 CII4 CII3 CII2 CII1 CII0 CIQ6 CIQ5 CIQ4 CIQ3 CIQ2 CIQ1 CIQ0
-+ icore_i isw_i ifold_i icas_i itune_i iout_i VDD VSS tripler_path
++ isw_i ifold_i icas_i iout_i VDD VSS tripler_path
 
 * PATH Q
 * Doubles LO_I and switches with LO_Q, so its main cancellation axis is Q.
-Xpq LOQP LOQN LOIP LOIN LOIP LOIN LOQP LOQN OUTQP OUTQN
-+ CQI6 CQI5 CQI4 CQI3 CQI2 CQI1 CQI0 CQQ6 CQQ5 CQQ4 CQQ3 CQQ2 CQQ1 CQQ0
-+ icore_q isw_q ifold_q icas_q itune_q iout_q VDD VSS tripler_path
+Xpq LOQP LOQN LOIP LOIN OUTQP OUTQN
++ CQQ6 CQQ5 CQQ4 CQQ3 CQQ2 CQQ1 CQQ0 CQI6 CQI5 CQI4 CQI3 CQI2 CQI1 CQI0
++ isw_q ifold_q icas_q iout_q VDD VSS tripler_path
 
 * WIRE LOADS
 * LO routes reach two cores and two tuners; bias routes cross the block.
@@ -27,8 +27,6 @@ XwOUTIP OUTIP VSS cparasitic c=10f
 XwOUTIN OUTIN VSS cparasitic c=10f
 XwOUTQP OUTQP VSS cparasitic c=10f
 XwOUTQN OUTQN VSS cparasitic c=10f
-Xwicore_i icore_i VSS cparasitic c=5f
-Xwicore_q icore_q VSS cparasitic c=5f
 Xwisw_i isw_i VSS cparasitic c=5f
 Xwisw_q isw_q VSS cparasitic c=5f
 Xwiout_i iout_i VSS cparasitic c=5f
@@ -37,6 +35,4 @@ Xwifold_i ifold_i VSS cparasitic c=5f
 Xwifold_q ifold_q VSS cparasitic c=5f
 Xwicas_i icas_i VSS cparasitic c=5f
 Xwicas_q icas_q VSS cparasitic c=5f
-Xwitune_i itune_i VSS cparasitic c=5f
-Xwitune_q itune_q VSS cparasitic c=5f
 .ends tripler

@@ -1,41 +1,45 @@
-.subckt tripler_core LOD_P LOD_N LOS_P LOS_N OUT_P OUT_N IB_TAIL IB_SW VSS
-
-* TAIL SOURCE
-XMTR IB_TAIL IB_TAIL VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ one finger of the tail, long for matching at low tail Vds
-XMT tail IB_TAIL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=40 $ 40 fingers, I0 near 0.37 mA at a Vdsat near 0.1 V
-XCT tail VSS cap_cmim w=40u l=40u $ 2.4 pF, 40 ohm at 2fo against 1/2gm of about 150 ohm
+.subckt tripler_core LOD_P LOD_N LOS_P LOS_N OUT_P OUT_N SW_GATE_P SW_GATE_N SW_BIAS IB_SW IB_TUNE VDD VSS
 
 * DOUBLER GATE BIAS
-* IB_SW feeds this stack, and the switching pair takes no bias current of its
-* own. The replica sits at the doubler's idle current density and body bias,
-* so the tail node idles at the drop across the resistor below it (0.13 V),
-* which keeps IB_SW under 0.75 V at ss_cold.
-XMDR IB_SW IB_SW dbl_ref VSS sg13_lv_nmos w=0.8u l=0.3u ng=1 $ 10 uA at the idle density of a doubler device
-XRDR dbl_ref VSS VSS rppd w=0.5u l=24u $ 12.5 kohm, sets the tail node at idle
+* The doubler idles well below its peak gm' (about 20 uA/um at L = 0.3 um),
+* where its r = I2/I0 moves least over temperature. Its sources sit on VSS, so
+* no tail device takes headroom from the stack.
+XMDR IB_SW IB_SW VSS VSS sg13_lv_nmos w=2u l=0.3u ng=4 $ 5 uA/um idle, so the pair runs near class B under drive
 
 * DOUBLER PAIR
-XCD1 LOD_P dbl_gate_p cap_cmim w=14u l=14u $ 294 fF, 6x the gate
-XCD2 LOD_N dbl_gate_n cap_cmim w=14u l=14u $ 294 fF, 6x the gate
-XRD1 dbl_gate_p IB_SW VSS rppd w=0.5u l=15u $ 8 kohm, 14 ns in common mode with the replica
-XRD2 dbl_gate_n IB_SW VSS rppd w=0.5u l=15u $ 8 kohm, 14 ns in common mode with the replica
-XM1 dbl_drain dbl_gate_p tail VSS sg13_lv_nmos w=16u l=0.3u ng=4 $ I0/2 at peak gm' (about 12 uA/um at tt), long for a low gate bias
-XM2 dbl_drain dbl_gate_n tail VSS sg13_lv_nmos w=16u l=0.3u ng=4 $ I0/2 at peak gm' (about 12 uA/um at tt), long for a low gate bias
+* The series arms pass about 0.9 of the LO to the gates. The pair's current peak
+* coincides with the switching pair's crossing, where the drain sits highest.
+XCD1 LOD_P dbl_gate_p cap_cmim w=14u l=14u $ 300 fF series arm, 10x the gate
+XCD2 LOD_N dbl_gate_n cap_cmim w=14u l=14u $ 300 fF series arm, 10x the gate
+XRD1 dbl_gate_p IB_SW VSS rppd w=0.5u l=15u $ 8 kohm, 3 ns with the arms
+XRD2 dbl_gate_n IB_SW VSS rppd w=0.5u l=15u $ 8 kohm, 3 ns with the arms
+XM1 dbl_drain dbl_gate_p VSS VSS sg13_lv_nmos w=8u l=0.3u ng=16 $ 40 uA idle
+XM2 dbl_drain dbl_gate_n VSS VSS sg13_lv_nmos w=8u l=0.3u ng=16 $ 40 uA idle
+
+* TUNER REFERENCE
+* A scaled copy of the doubler on the same gates carries its mean current, so
+* the tuner's unit follows the doubler's current and conduction angle. The
+* capacitor takes the 2fo ripple off the mirror.
+XMR1 rep dbl_gate_p VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
+XMR2 rep dbl_gate_n VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
+XRP rep rep VDD VDD sg13_lv_pmos w=6u l=1u ng=3 $ about 35 uA at tt, long against Vds error
+XCR rep VDD cap_cmim w=18u l=18u $ 0.5 pF, 2 ns against the diode
+XRO IB_TUNE rep VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ two thirds of the replica current to the tuner
 
 * SWITCH GATE BIAS
 * The switching pair's gate bias follows the output common mode, which the
-* folded buffer holds one Vdsat below VDD. A bias made from IB_SW could not
-* rise above VDD - 0.3 V, which starves the doubler at ss_cold. The small drop
-* keeps the on device saturated at its LO peak where Vt is low.
-XRX1 OUT_P sw_bias VSS rppd w=0.5u l=16u $ 8.4 kohm, 60 mV drop at the sink current
-XRX2 OUT_N sw_bias VSS rppd w=0.5u l=16u $ 8.4 kohm, 60 mV drop at the sink current
-XMSH sw_bias IB_TAIL VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ copy of the tail reference, about 14 uA at its high Vds
+* folded buffer holds one Vdsat below VDD. The small drop keeps the on device
+* saturated at its LO peak where Vt is low.
+XRX1 OUT_P SW_BIAS VSS rppd w=0.5u l=11.5u $ 6 kohm, 30 mV drop at the sink current
+XRX2 OUT_N SW_BIAS VSS rppd w=0.5u l=11.5u $ 6 kohm, 30 mV drop at the sink current
+XMSH SW_BIAS IB_SW VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ copy of the gate bias replica, 10 uA
 
 * SWITCHING PAIR
-XCS1 LOS_P sw_gate_p cap_cmim w=20u l=20u $ 600 fF, 6x the gate
-XCS2 LOS_N sw_gate_n cap_cmim w=20u l=20u $ 600 fF, 6x the gate
-XRS1 sw_gate_p sw_bias VSS rppd w=0.5u l=19u $ 10 kohm, 13 ns in common mode with the divider
-XRS2 sw_gate_n sw_bias VSS rppd w=0.5u l=19u $ 10 kohm, 13 ns in common mode with the divider
-XM3 OUT_P sw_gate_p dbl_drain VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ wide to keep the doubler drain high at each crossing
-XM4 OUT_N sw_gate_n dbl_drain VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ wide to keep the doubler drain high at each crossing
+XCS1 LOS_P SW_GATE_P cap_cmim w=20u l=20u $ 600 fF, 6x the gate
+XCS2 LOS_N SW_GATE_N cap_cmim w=20u l=20u $ 600 fF, 6x the gate
+XRS1 SW_GATE_P SW_BIAS VSS rppd w=0.5u l=19u $ 10 kohm, 13 ns in common mode with the divider
+XRS2 SW_GATE_N SW_BIAS VSS rppd w=0.5u l=19u $ 10 kohm, 13 ns in common mode with the divider
+XM3 OUT_P SW_GATE_P dbl_drain VSS sg13_lv_nmos w=96u l=0.13u ng=24 $ wide to keep the doubler drain high at each crossing
+XM4 OUT_N SW_GATE_N dbl_drain VSS sg13_lv_nmos w=96u l=0.13u ng=24 $ wide to keep the doubler drain high at each crossing
 
 .ends tripler_core
