@@ -1,9 +1,10 @@
 BASE_PYTHON ?= /usr/bin/python3
+PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv typ corners mc startup review test unit signoff cases clean
+.PHONY: all venv typ corners mc startup review crossings layout drc lvs pex test unit signoff cases clean
 
 all: typ
 
@@ -16,22 +17,40 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # SIMULATION
-typ: venv
+typ: venv layout
 	signoff sim signoff/tripler.toml tripler --corner tt
 
-corners: venv
+corners: venv layout
 	signoff sim signoff/tripler.toml tripler
 
-mc: venv
+mc: venv layout
 	signoff sim signoff/tripler.toml mismatch --corner tt
 
-startup: venv
+startup: venv layout
 	signoff sim signoff/tripler.toml startup
 
 # Headroom at the two low-supply points and the first-run figures
-review: venv
+review: venv layout
 	signoff sim signoff/tripler.toml review --corner tt,ss_cold --out build/review/cold
 	signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --out build/review/hot
+
+# Range crossings outside CI, recorded in doc/crossings.md
+crossings: venv
+	$(PYTHON) -m lotrim.crossings
+
+# LAYOUT
+# Writes build/layout/core_path.gds and doc/core_path.png.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_path.py
+
+drc: layout
+	signoff run signoff/core_path.toml --only drc
+
+lvs: layout
+	signoff run signoff/core_path.toml --only lvs
+
+pex: layout
+	signoff run signoff/core_path.toml --only pex
 
 # TESTS AND SIGN-OFF
 test: unit signoff
@@ -39,7 +58,7 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

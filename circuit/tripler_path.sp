@@ -1,22 +1,18 @@
-.subckt tripler_path LOSW_P LOSW_N LODB_P LODB_N LOI_P LOI_N LOQ_P LOQ_N OUT_P OUT_N
-+ C_I6 C_I5 C_I4 C_I3 C_I2 C_I1 C_I0 C_Q6 C_Q5 C_Q4 C_Q3 C_Q2 C_Q1 C_Q0
-+ IB_TAIL IB_SW IB_FOLD IB_CAS IB_TUNE IB_OUT VDD VSS
+.subckt tripler_path LOSW_P LOSW_N LODB_P LODB_N OUT_P OUT_N
++ C_M6 C_M5 C_M4 C_M3 C_M2 C_M1 C_M0 C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0
++ IB_SW IB_FOLD IB_CAS IB_OUT VDD VSS
 
-* CORE AND BUFFER
-Xcore LODB_P LODB_N LOSW_P LOSW_N x_p x_n IB_TAIL IB_SW VSS tripler_core
-Xbuf x_p x_n s_p s_n IB_FOLD IB_CAS VDD cur_buf
-
-* CANCELLATION VECTOR
-Xtune LOI_P LOI_N LOQ_P LOQ_N s_p s_n
-+ C_I6 C_I5 C_I4 C_I3 C_I2 C_I1 C_I0 C_Q6 C_Q5 C_Q4 C_Q3 C_Q2 C_Q1 C_Q0 IB_TUNE VDD VSS vec_tuner
+* CORE, CANCELLATION VECTOR AND BUFFER
+* Drawn as one cell, so its wiring comes from the extraction.
+Xcp LOSW_P LOSW_N LODB_P LODB_N s_p s_n
++ C_M6 C_M5 C_M4 C_M3 C_M2 C_M1 C_M0 C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0
++ IB_SW IB_FOLD IB_CAS VDD VSS core_path
 
 * SUMMING NODE AND OUTPUT
 Xout s_p s_n OUT_P OUT_N IB_OUT VDD VSS out_stage
 
 * WIRE LOADS
-* Estimated for the core, buffer and tuner placed within 30 um of the summing node.
-Xwx_p x_p VSS cparasitic c=4f
-Xwx_n x_n VSS cparasitic c=4f
-Xws_p s_p VSS cparasitic c=8f
-Xws_n s_n VSS cparasitic c=8f
+* Route from the drawn core to the output stage, estimated at 20 um.
+Xws_p s_p VSS cparasitic c=4f
+Xws_n s_n VSS cparasitic c=4f
 .ends tripler_path
