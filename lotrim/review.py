@@ -1,89 +1,122 @@
 import re
 import sys
+from collections import namedtuple
 
 import numpy as np
 
-from . import deck, spectrum
+from . import deck, devices, spectrum
 from .bench import TRIM_FREQUENCY, Trim, say
 from .deck import Run, Segment
 
 # SIGNAL DEVICES OF PATH I
-# Groups of (instance path under xdut.xpi, kit model); each prints its worst Vds - Vdsat
-# over the LO cycle while it conducts.
-GROUPS = {
-    "doubler": [("xcore.xm1", "n"), ("xcore.xm2", "n")],
-    "switch": [("xcore.xm3", "n"), ("xcore.xm4", "n")],
-    "tail": [("xcore.xmt", "n")],
-    "fold": [("xbuf.xmf1", "p"), ("xbuf.xmf2", "p")],
-    "common_gate": [("xbuf.xmc1", "p"), ("xbuf.xmc2", "p")],
-    "tuner_pair": [(f"xtune.{axis}.xl5.{device}", "p") for axis in ("xai", "xaq") for device in ("xps1", "xps2", "xpx1", "xpx2")],
-    "tuner_tail": [(f"xtune.{axis}.xl5.xt", "p") for axis in ("xai", "xaq")],
-    "tuner_dump": [(f"xtune.{axis}.xl5.{device}", "p") for axis in ("xai", "xaq") for device in ("xpd1", "xpd2")],
-    "sink": [("xout.xkp", "n"), ("xout.xkn", "n")],
-    "gain_pair": [(f"xout.x{stage}{side}", "n") for stage in range(3) for side in ("p", "n")],
-    "gain_tail": [(f"xout.x{stage}t{side}", "n") for stage in range(3) for side in ("p", "n")],
-    "output_pair": [("xout.x3p", "n"), ("xout.x3n", "n")],
-    "output_tail": [("xout.x3t", "n")],
+# Each group prints its worst Vds - Vdsat over the LO cycle while it conducts. The groups of
+# the drawn core are found by model, gate net and one channel net, so that the schematic and
+# the extraction, whose devices are renumbered finger by finger, give the same figures.
+CORE_GROUPS = {
+    "doubler": ("n", r"xcore_dbl_gate_[pn]", "xcore_dbl_drain"),
+    "switch": ("n", r"sw_gate_[pn]", "xcore_dbl_drain"),
+    "fold": ("p", "ib_fold", "x_[pn]"),
+    "common_gate": ("p", "ib_cas", "s_[pn]"),
+    "tuner_pair": ("n", r"sw_gate_[pn]|xtune_gate2_[pn]", r"xtune_xa[ms]_xl\d_src_[sx]"),
+    "tuner_tail": ("n", "ib_tune", r"xtune_xa[ms]_xl\d_tail"),
 }
-CONDUCTING = 0.1  # share of a device's peak current below which it counts as off
+OUTPUT_GROUPS = {
+    "sink": ["xkp", "xkn"],
+    "gain_pair": [f"x{stage}{side}" for stage in range(4) for side in ("p", "n")],
+    "gain_tail": [f"x{stage}t{side}" for stage in range(4) for side in ("p", "n")],
+    "output_pair": ["x4p", "x4n"],
+    "output_tail": ["x4t"],
+}
+CONDUCTING = 0.1  # share of a device's peak current per finger below which it counts as off
 PROBE_PERIODS = 4
 
-
-def probe_name(device, kind, quantity):
-    return f"@n.xdut.xpi.{device}.nsg13_lv_{kind}mos[{quantity}]"
-
-
-def column(device, quantity):
-    return re.sub(r"\W", "_", f"{device}_{quantity}")
+# One probed finger stands for every finger on the same nets: (path, kind, fingers probed, fingers in all, channel)
+Member = namedtuple("Member", "path kind fingers total channel")
 
 
-PROBED = [(device, kind, quantity) for members in GROUPS.values() for device, kind in members for quantity in ("ids", "vds", "vdss")]
+def groups(netlist):
+    """{group: [Member]} of path I, from the netlist that the run simulates."""
+    found = {}
+    drawn = list(devices.flatten(devices.subcircuits(netlist.read_text()), "core_path"))
+    for group, pattern in CORE_GROUPS.items():
+        alike = {}
+        for device in devices.find(drawn, *pattern):
+            key = (device.kind, device.gate, device.channel)
+            first, total = alike.get(key, (device, 0))
+            alike[key] = (first, total + device.fingers)
+        if not alike:
+            raise KeyError(f"no device of group {group} in core_path")
+        found[group] = [Member(f"xcp.{first.path}", first.kind, first.fingers, total, first.channel)
+                        for first, total in alike.values()]
+    for group, names in OUTPUT_GROUPS.items():
+        found[group] = [Member(f"xout.{name}", "n", 1, 1, frozenset()) for name in names]
+    return found
 
 
-def probe_deck(run, corner, table):
+def probe_name(member, quantity):
+    return f"@n.xdut.xpi.{member.path}.nsg13_lv_{member.kind}mos[{quantity}]"
+
+
+def column(member, quantity):
+    return re.sub(r"\W", "_", f"{member.path}_{quantity}")
+
+
+def probed(found):
+    return [(member, quantity) for members in found.values() for member in members for quantity in ("ids", "vds", "vdss")]
+
+
+def probe_deck(run, corner, table, found):
     """The measurement deck with device currents, Vds and Vdsat of path I saved as well."""
     text = deck.text(run, corner, table)
-    saves = " ".join(probe_name(device, kind, quantity) for device, kind, quantity in PROBED)
-    lets = [f"let {column(device, quantity)} = {probe_name(device, kind, quantity)}" for device, kind, quantity in PROBED]
-    names = " ".join(column(device, quantity) for device, _, quantity in PROBED)
+    pairs = probed(found)
+    saves = " ".join(probe_name(member, quantity) for member, quantity in pairs)
+    lets = [f"let {column(member, quantity)} = {probe_name(member, quantity)}" for member, quantity in pairs]
+    names = " ".join(column(member, quantity) for member, quantity in pairs)
     text = text.replace("\n.control\n", f"\n.save {saves}\n.control\n", 1)
     text = text.replace(f"wrdata {table} ", "\n".join(lets) + f"\nrusage all\nwrdata {table} {names} ", 1)
     return text
 
 
-def margins(table, start):
+def margins(table, start, found):
     """{group: worst Vds - Vdsat in volts} over the record after start, while each device conducts.
 
     A device conducts while its current is above CONDUCTING of its own peak; a device whose
-    peak is under CONDUCTING of its group's is left out.
+    peak per finger is under CONDUCTING of its group's is left out, as the legs of an
+    unselected code bit are.
     """
     inside = table["time"] >= start
-    found = {}
-    for group, members in GROUPS.items():
-        currents = {device: np.abs(table[column(device, "ids")][inside]) for device, _ in members}
-        peak = max(current.max() for current in currents.values())
+    worst_of = {}
+    for group, members in found.items():
+        currents = {member: np.abs(table[column(member, "ids")][inside]) for member in members}
+        peak = max(current.max() / member.fingers for member, current in currents.items())
         worst = np.inf
-        for device, current in currents.items():
-            if current.max() < CONDUCTING * peak:
-                continue  # the unselected pair of a leg carries no current
-            headroom = np.abs(table[column(device, "vds")][inside]) - np.abs(table[column(device, "vdss")][inside])
+        for member, current in currents.items():
+            if current.max() / member.fingers < CONDUCTING * peak:
+                continue
+            headroom = np.abs(table[column(member, "vds")][inside]) - np.abs(table[column(member, "vdss")][inside])
             worst = min(worst, headroom[current >= CONDUCTING * current.max()].min())
-        found[group] = float(worst)
-    return found
+        worst_of[group] = float(worst)
+    return worst_of
 
 
-def core_figures(table, start, frequency):
+def current(table, members, side=None):
+    """Summed current of a group's fingers, or of those on one side's net."""
+    chosen = [member for member in members if side is None or side in member.channel]
+    return sum(np.abs(table[column(member, "ids")]) * member.total / member.fingers for member in chosen)
+
+
+def core_figures(table, start, frequency, found):
     """r = I2/I0 of the doubler, peak current of one core side, and the common-gate current."""
     time = table["time"]
-    doubler = np.abs(table[column("xcore.xm1", "ids")]) + np.abs(table[column("xcore.xm2", "ids")])
+    doubler = current(table, found["doubler"])
     period = 1.0 / frequency
     end = time[-1] - 1e-6 * period
     first, samples = spectrum.window(time, doubler, frequency, PROBE_PERIODS, end)
     phasors = spectrum.harmonics(samples, PROBE_PERIODS, first, frequency)
     inside = time >= start
-    side = np.abs(table[column("xcore.xm3", "ids")][inside])
-    common_gate = np.abs(table[column("xbuf.xmc1", "ids")][inside])
-    fold = np.abs(table[column("xbuf.xmf1", "ids")][inside])
+    side = current(table, found["switch"], "x_p")[inside]
+    common_gate = current(table, found["common_gate"], "x_p")[inside]
+    fold = current(table, found["fold"], "x_p")[inside]
     return {"r_i2_i0": abs(phasors[2]) / phasors[0].real, "i0_ma": phasors[0].real * 1e3,
             "side_peak_ma": side.max() * 1e3, "side_peak_over_i0": side.max() / phasors[0].real,
             "common_gate_min_ma": common_gate.min() * 1e3, "common_gate_mean_ma": common_gate.mean() * 1e3,
@@ -124,15 +157,16 @@ def main():
         trim.report()
         say("sim_seconds_per_transient", trim.seconds / trim.transients)
 
+        found = groups(corner.netlist)
         run = Run(TRIM_FREQUENCY, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], "review_probe")
         table_path = corner.folder / "review_probe.txt"
-        text = deck.ngspice(corner.folder, "review_probe", probe_deck(run, corner, table_path.name))
-        table = spectrum.read_table(table_path, [column(device, quantity) for device, _, quantity in PROBED])
+        text = deck.ngspice(corner.folder, "review_probe", probe_deck(run, corner, table_path.name, found))
+        table = spectrum.read_table(table_path, [column(member, quantity) for member, quantity in probed(found)])
         start = run.stop - PROBE_PERIODS / TRIM_FREQUENCY
 
-        for name, value in core_figures(table, start, TRIM_FREQUENCY).items():
+        for name, value in core_figures(table, start, TRIM_FREQUENCY, found).items():
             say(name, value)
-        for group, value in margins(table, start).items():
+        for group, value in margins(table, start, found).items():
             say(f"margin_{group}_mv", value * 1e3)
         statistics = dict(re.findall(r"(?m)^(Circuit Equations|Accepted timepoints)\s*=\s*(\d+)", text))
         say("circuit_equations", int(statistics["Circuit Equations"]))
