@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. A second reading of the plan added three more cases. This note keeps the findings with their failing cases, the fixes, and the test or run that covers each one, followed by the figures of the first runs and the budgets redone from them.
 
-Every figure below comes from a schematic simulation of the whole tripler. The runs are named by their command, all from the project root:
+The findings, the first-run figures and the budgets below come from schematic simulations of the first cut. The last section, on the redesign, says for each figure whether it is schematic or extracted. The runs are named by their command, all from the project root:
 
 - ``make corners`` runs ``signoff sim signoff/tripler.toml tripler`` (trim and band at tt, ss_cold and ff_hot).
 - ``make review`` runs ``signoff sim signoff/tripler.toml review`` at tt and ss_cold, and at ff_hot with ``--at vdd=1.08`` (ff, 1.08 V, 85 C).
@@ -245,3 +245,253 @@ Budgets redone
 - Held code. In ff the feedthrough measured in LSB moves from 39.2 at 27 C and 1.2 V to 47.4 at 85 C and 1.32 V and 50.8 at 85 C and 1.08 V. That is 20 to 30%, against the 14 to 17% drift of the conduction angle that the plan assumed, so a code held from 27 C leaves 2 to 18 dB of HRR1.
 - Power. 13.5 mW at tt leaves 0.5 mW to the 14 mW row.
 - CPU. A tripler run is 5 or 6 transients, a held run 3 to 5, a mismatch run 3 or 4. The whole sign-off run made 103 whole-tripler transients (28 of them three-segment basis runs) and 12 start-up runs, and its spec check took 7.5 minutes on 8 cores.
+
+Core and tuner redesign
+-----------------------
+
+The first cut held its trimmed code badly: with the code trimmed at 27 C and 1.2 V, HRR1 fell to 2.2 dB at ss, 85 C, 1.08 V. The core's feedthrough and the tuner's unit followed different laws. The doubler's r = I2/I0 followed its transconductance parameter against a constant-gm tail current, and the doubler sat 120 to 260 mV inside triode at its current peak. We changed the plan as follows and had it read once more before building it.
+
+- The core has no tail. The doubler pair (2 x 8 um / 0.3 um, sources on VSS) is AC coupled through 300 fF MIMs and idles at 5 uA/um, so it runs near class B under drive. I0 and I2 then come from one device law, and no tail takes headroom from the stack.
+- The tuner's legs are NMOS pairs on the core's own switching-pair gates (main axis) or on the doubler's LO (second axis). They inject at the core outputs ahead of cur_buf, so the switching coefficient, the phase and the buffer's delay are common to the feedthrough and the tuner. A leg's tail current goes whole to the straight or the crossed pair, and an unselected leg draws nothing.
+- The tuner's unit current comes from a 1:8 replica of the doubler on the same gates, through a filtered PMOS mirror, so it follows the doubler's mean current and conduction angle.
+- cur_buf carries the core and the tuner, with fold sources at 20:1 from a four-finger reference. bias_cgm loses its core-tail and tuner outputs.
+
+Two parts of the specification's architecture text are not followed to the letter, and we keep both:
+
+- The doubler idles at 5 uA/um, not at peak gm' (about 20 uA/um for L = 0.3 um, from a DC sweep of one device at tt, ss and ff and -40, 27 and 85 C). With the LO amplitude at the doubler gates (about 0.28 V), a quasi-static analysis of the same sweep gives r that moves by +-7% over -40 to 85 C at 5 uA/um and by +-15% at 20 uA/um, while I2 per unit width is 0.8 of its peak. Tracking of the held code matters more than the last 20% of conversion.
+- The unit current-gain buffer still delivers the core's current to the summing node, but the tuner adds its current at the buffer's input, not at its output.
+
+Reading of the changed plan
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One reviewer read the specification, the original plan, a description of the change and the netlists, and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Held HRR1 is shown only at the easy points. The replica follows the doubler's mean current but not the feedthrough term, and the tuner tails run at a Vds that follows VDD while their reference sits at its Vgs.
+     - severe
+     - The held bench runs all twelve points and prints the feedthrough in LSB and its angle beside the trim point's. A cascode on the replica and tails at L = 1 um were each tried on the schematic and left the supply drift of the feedthrough unchanged (see the failure notes).
+     - ``hrr1_held`` row; ``held.feedthrough_*``
+   * - C2
+     - The doubler and the tuner tails may be in triode at ss, -40 C, 1.08 V with the LO applied, and the series MIMs pass about 0.9 of the LO rather than half of it.
+     - severe
+     - The doubler margin became a row of our own at 1.08 V and both temperature ends. The MIM comment was corrected.
+     - ``doubler_headroom`` and ``tuner_headroom`` rows
+   * - C3
+     - Gain at 85 C and 1.08 V falls below -8 dB.
+     - moderate
+     - Measured at the crossings. The output stage was redesigned for the extracted core.
+     - ``make crossings``; ``gain`` row
+   * - C4
+     - With no dump, the common-gate current and the x common mode move with the code, and the fold may starve.
+     - moderate
+     - The review bench prints the common-gate current's minimum and mean at the trimmed code. No dump was restored.
+     - ``review.common_gate_min_ma``
+   * - C5
+     - Code differences between the paths turn into I/Q phase error.
+     - moderate
+     - The mismatch bench trims every sample. The trim's share in the worst sample was measured as zero, and the largest share was the fold reference, now four fingers.
+     - ``phase_error`` row
+   * - C6
+     - Wiring on the core outputs and gate nets costs 3fo, and the schematic's 8 fF estimate is far off.
+     - moderate
+     - The core was drawn and extracted, and every row of the tripler now simulates the extraction.
+     - ``core_path`` configuration; every tripler row
+   * - C7
+     - The plan departs from the specification's text on peak gm' and on where the tuner injects.
+     - moderate
+     - Both departures are kept, with the evidence above.
+     - this note
+   * - C8
+     - The tuner current exists only while the LO runs, and the start-up bench runs with the LO idle.
+     - minor
+     - Not fixed. The trim's settling after a code step (five LO periods) is not checked against the tuner mirror's time constant.
+     - not covered
+   * - C9
+     - The rsil resistor of the constant-gm generator may ring or start in a wrong state.
+     - moderate
+     - The start-up bench passes at both temperature ends at every corner. No loop-gain run was made.
+     - ``startup`` row
+   * - C10
+     - The trimmed main code sits near the 32 carry, where unit mismatch is largest.
+     - minor
+     - Not fixed. The mismatch bench trims every sample and prints HRR1.
+     - ``mismatch`` bench
+
+Cases of the corner closure
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A code trimmed at 27 C and 1.2 V leaves 2.2 dB of HRR1 at ss, 85 C, 1.08 V.
+     - severe
+     - The redesign above. The feedthrough now drifts by -4 to +8% in LSB, against 20 to 30%. The remaining misses are at 85 C and 1.08 V, where the core's 3fo falls and the tuner unit drifts with supply. Three attempts are recorded in the failure notes.
+     - ``hrr1_held`` row (pending); ``held.feedthrough_*``
+   * - D2
+     - The doubler sits in triode at its current peak, where r collapses.
+     - severe
+     - Tail-less doubler with its sources on VSS.
+     - ``doubler_headroom`` row at 1.08 V, -40 and 85 C
+   * - D3
+     - Gain misses -8 dB at ss, 85 C, 1.08 V, a point the three corners omit.
+     - severe
+     - The output stage gained a fourth stage. The crossing is kept as two rows of our own, both still pending on the extracted core (-9.89 dB and 23.4 dB).
+     - ``gain_slow_hot_low`` and ``hrr1_slow_hot_low`` rows
+   * - D4
+     - Tuner pairs and tails leave saturation at 1.08 V.
+     - severe
+     - The pairs moved to the core outputs, one Vgs below the switching gates.
+     - ``tuner_headroom`` row at 1.08 V, -40 and 85 C
+   * - D5
+     - Phase error under mismatch reaches 4.2 deg.
+     - severe
+     - Shares measured by switching mismatch off block by block. The buffer's single-finger fold reference was the largest share, and it is now four fingers. The output stage's tail reference has more cells.
+     - ``phase_error`` row
+   * - D6
+     - Extraction takes 3fo and gain away from a schematic that barely meets its rows.
+     - severe
+     - The drawn core was compacted and its dummies moved off the core outputs, and the output stage was redesigned against the extracted core.
+     - ``core_path`` row ``s_h3``; ``gain`` and ``hrr1_trim`` rows
+   * - D7
+     - The drawn core couples the doubler's LO into the two core outputs unequally, so the paths' feedthroughs differ by 14% and the nominal phase error is 1.1 to 1.6 deg.
+     - severe
+     - The tuner's x tracks swap sides halfway along each pair row, so each output sees each gate net alike (differential coupling under 0.6 fF).
+     - ``tripler.feedthrough_*_lsb`` of both paths; ``phase_error`` row
+   * - D8
+     - Dummy fingers at the ends of the tuner pair rows are tied to one core output, which doubles its junction area and turns the doubler's common-mode 2fo into a differential one.
+     - severe
+     - Every end dummy is an island of its own on VSS. LVS cannot see this, because shorted dummies are dropped.
+     - ``hrr2`` row (printed); ``core_path`` row ``s_h3``
+   * - D9
+     - The review bench read the tuner's margin from a leg that the code leaves off.
+     - moderate
+     - Every leg is probed, and a device off by its current per finger is left out.
+     - ``review.margin_tuner_*``
+   * - D10
+     - A dropped via on one side of a cross-connection leaves the layout one net short.
+     - severe
+     - Planted as a patch of the layout script.
+     - ``core_path`` fault, caught by LVS
+
+Figures after the redesign
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Extracted core in both paths, from ``signoff run signoff/tripler.toml -j 6`` (build/signoff/tripler):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - feedthrough, path I and path Q (main-axis LSB)
+     - 30.8, 30.7
+     - 34.3, 34.2
+     - 29.0, 28.9
+   * - codes CII, CIQ, CQI, CQQ
+     - -31, -1, 1, -31
+     - -35, 0, 0, -35
+     - -29, 0, 0, -29
+   * - HRR1 after trim, worst of band (dB)
+     - 31.2
+     - 27.2
+     - 35.0
+   * - gain, worst of band (dB)
+     - -2.1
+     - -5.3
+     - -1.9
+   * - HRR2 (dB)
+     - 30.0
+     - 22.7
+     - 32.5
+   * - power (mW)
+     - 12.7
+     - 7.8
+     - 19.8
+
+Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the trim point and at the held point (main-axis LSB, path I):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 1.08 V, -40 C
+     - 1.08 V, 85 C
+     - 1.32 V, -40 C
+     - 1.32 V, 85 C
+   * - tt (trim 30.8 LSB)
+     - 25.5 (32.7)
+     - 17.0 (32.5)
+     - 22.8 (29.5)
+     - 38.8 (29.6)
+   * - ss (trim 32.1 LSB)
+     - 21.4 (34.3)
+     - 9.96 (34.2)
+     - 21.0 (30.5)
+     - run limit reached (30.6)
+   * - ff (trim 29.9 LSB)
+     - 33.6 (31.6)
+     - 23.2 (31.4)
+     - 23.8 (28.9)
+     - 37.1 (29.0)
+
+Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt, -40 C
+     - tt, 85 C
+     - ss, -40 C
+   * - doubler pair
+     - 67
+     - 93
+     - 65
+   * - switching pair
+     - 201
+     - 84
+     - 245
+   * - fold sources
+     - 51
+     - 55
+     - 34
+   * - common-gate pair
+     - 163
+     - 149
+     - 171
+   * - tuner pairs
+     - 306
+     - 215
+     - 354
+   * - tuner tails
+     - 72
+     - 76
+     - 66
+   * - gain-stage tails
+     - 12
+     - -30
+     - 25
+   * - output tail
+     - 34
+     - -27
+     - 41
+
+The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row, and the gain at that crossing is kept as a row of its own.

@@ -1,6 +1,8 @@
 import sys
 import time
 
+import numpy as np
+
 from . import deck, figures, solve, spectrum
 from .deck import MAIN, SECOND, Run, Segment
 
@@ -8,6 +10,7 @@ TRIM_FREQUENCY = 813.5e6
 BAND = [800e6, 813.5e6, 827e6]
 REFINEMENTS = 2
 PATHS = ("i", "q")
+FIGURES = ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db")
 
 
 def say(name, value):
@@ -39,21 +42,26 @@ class Trim:
         result["residual"] = {path: found[f"sum_{path}"][1] for path in PATHS}
         return result
 
-    def run(self):
-        """Codes trimmed at TRIM_FREQUENCY, and the measurement at that code and frequency."""
+    def basis_run(self, name):
+        """Phasors at code zero, then a step on each path's main axis, then on its second axis."""
         zero = {}
         main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
         second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
         segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
                     Segment(second, deck.STEP_SETTLE_PERIODS)]
-        found = self.simulate(Run(TRIM_FREQUENCY, segments, "trim_basis"))
+        found = self.simulate(Run(TRIM_FREQUENCY, segments, name))
+        vectors = {path: solve.basis(*(segment[f"sum_{path}"][1] for segment in found)) for path in PATHS}
+        return found, vectors
 
-        # Basis and solve per path, at the summing node where the sum is linear
-        self.basis, self.clamped, self.solved, self.raw = {}, 0, True, {}
+    def run(self):
+        """Codes trimmed at TRIM_FREQUENCY, and the measurement at that code and frequency."""
+        found, self.basis = self.basis_run("trim_basis")
+
+        # Solve per path, at the summing node where the sum is linear
+        self.clamped, self.solved, self.raw = 0, True, {}
         codes = {}
         for path in PATHS:
-            vectors = solve.basis(*(segment[f"sum_{path}"][1] for segment in found))
-            self.basis[path] = vectors
+            vectors = self.basis[path]
             self.raw[path] = figures.path_figures(found[0][f"out_{path}"], found[0][f"lo_{path}"])
             self.raw[path]["sum_hrr1_db"] = figures.db(abs(found[0][f"sum_{path}"][3]) / abs(found[0][f"sum_{path}"][1]))
             try:
@@ -101,7 +109,7 @@ class Trim:
 
 
 def print_figures(result, suffix=""):
-    for name in ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db"):
+    for name in FIGURES:
         say(name.replace("_d", f"{suffix}_d", 1) if suffix else name, result[name])
 
 
@@ -115,21 +123,41 @@ def tripler(corner):
         result = centre if frequency == TRIM_FREQUENCY else trim.measure(codes, frequency, f"band_{frequency / 1e6:.1f}")
         print_figures(result, f"_{frequency / 1e6:.0f}")
         results.append(result)
-    print_figures(figures.worst_of([{name: result[name] for name in ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db")}
-                                    for result in results]))
+    print_figures(figures.worst_of([{name: result[name] for name in FIGURES} for result in results]))
     say("power_mw", centre["power_mw"])
     say("transients", trim.transients)
     say("sim_seconds", trim.seconds)
 
 
+def feedthrough(vectors):
+    """Feedthrough in main-axis LSB, and its angle against the main-axis vector in degrees."""
+    zero, main, _ = vectors
+    if not abs(main):
+        return float("inf"), 0.0
+    return abs(zero) / abs(main), float(np.degrees(np.angle(zero / main)))
+
+
 def held(corner):
-    """Trim at 27 C and 1.2 V with this process and passives, then measure at this supply and temperature."""
+    """Trim at 27 C and 1.2 V with this process and passives, then measure across the band at this supply and temperature."""
     trim = Trim(corner.at(1.2, 27))
     codes, _ = trim.run()
     trim.report()
+
+    # Feedthrough drift against the trim point
     measurement = Trim(corner)
-    result = measurement.measure(codes, TRIM_FREQUENCY, "held")
-    print_figures(result)
+    _, vectors = measurement.basis_run("held_basis")
+    for path in PATHS:
+        for point, found in (("trim", trim.basis[path]), ("held", vectors[path])):
+            size, angle = feedthrough(found)
+            say(f"feedthrough_{point}_{path}_lsb", size)
+            say(f"feedthrough_{point}_{path}_deg", angle)
+
+    results = []
+    for frequency in BAND:
+        result = measurement.measure(codes, frequency, f"held_{frequency / 1e6:.1f}")
+        print_figures(result, f"_{frequency / 1e6:.0f}")
+        results.append(result)
+    print_figures(figures.worst_of([{name: result[name] for name in FIGURES} for result in results]))
     say("transients", trim.transients + measurement.transients)
 
 

@@ -2,7 +2,7 @@
 
 This IP multiplies an 800 to 827 MHz quadrature LO by three, to 2.40 to 2.48 GHz quadrature outputs for the LO port of a mixer, in the 2.4 GHz radio of a wearable health monitor. It removes the fundamental by active vector cancellation instead of a filter. It is built on IHP SG13G2 with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C).
 
-Each of the two paths is a single-balanced sub-harmonic tripler with current reuse: a parallel doubler pair driven by the other LO axis sits under a switching pair driven by the path's own axis. A folded common-gate buffer with unit current gain carries the core's current to a summing node, where a vector tuner adds a fundamental current built from both LO axes with a sign and six binary-weighted bits per axis. A constant-gm bias with start-up feeds the core and the tuner, so their currents scale together. The output stage amplifies the summing node and drives 100 fF per side.
+Each of the two paths is a single-balanced sub-harmonic tripler with current reuse: a parallel doubler pair driven by the other LO axis sits under a switching pair driven by the path's own axis. The doubler has no tail and runs near class B. A vector tuner adds a fundamental current at the core outputs, built from both LO axes with a sign and six binary-weighted bits per axis. Its main-axis legs switch on the core's own switching-pair gates, and its unit current comes from a replica of the doubler, so the tuner's vector follows the core's feedthrough over supply and temperature. A folded common-gate buffer with unit current gain carries the sum to the summing node S. A constant-gm bias with start-up feeds the doubler's gate bias, the buffer and the output stage. The output stage amplifies S and drives 100 fF per side. The core, tuner and buffer of one path are drawn as one cell, core_path, and every row simulates its extraction.
 
 The output I/Q sequence is reversed against the input. The input's Q lags I by 90 deg, and at 3fo the output's Q leads I by 90 deg, as the third harmonic of a -90 deg phase implies.
 
@@ -13,32 +13,54 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
  LOQP/LOQN ──┼──┬───────────┼──┬─────────────────┼──┐
              │  │           │  │                 │  │
    path I    ▼  ▼ switch LO_I, double LO_Q       ▼  ▼   path Q: switch LO_Q, double LO_I
-   ┌──────────────┐   ┌─────────┐     ┌───────────┐
-   │ tripler_core │──►│ cur_buf │──►S─►│ out_stage │──► OUTIP/OUTIN (100 fF per side)
-   └──────────────┘   └─────────┘  ▲  └───────────┘
-                      ┌───────────┐│
-   CII, CIQ ─────────►│ vec_tuner │┘
-                      └───────────┘
+   ┌───────────── core_path ─────────────┐
+   │ ┌──────────────┐ x  ┌─────────┐     │    ┌───────────┐
+   │ │ tripler_core │───►│ cur_buf │─────┼─S─►│ out_stage │──► OUTIP/OUTIN (100 fF per side)
+   │ └──────────────┘ ▲  └─────────┘     │    └───────────┘
+   │ ┌───────────┐    │                  │
+   │ │ vec_tuner │────┘ ◄── CII, CIQ     │
+   │ └───────────┘                       │
+   └─────────────────────────────────────┘
    bias_cgm (constant gm, start-up, EN) feeds both paths
 ```
 
 ## Results
 
-Every figure comes from the schematic in ngspice, with estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The runs are `signoff sim signoff/tripler.toml tripler` (`make corners`), `held`, `mismatch` (`make mc`), `startup` and `review` (`make review`), and the same figures come out of `signoff run signoff/tripler.toml`.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml -j 6` (build/signoff/tripler). The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| H3 over every other tone after trim (dB) | >= 0 | 24.1 | 24.6 | 21.4 | met |
-| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 32.4 | 25.2 | 34.3 | met on the schematic |
-| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 5.3 to 15.2 | 2.2 to 12.8 | 8.3 to 18.1 | unmet, pending |
-| Conversion gain (dB) | >= -8 | -1.6 | -7.2 | -0.1 | met |
-| Output phase error (deg) | <= 3 | 0.02 (4.2 worst of ten mismatch samples) | 0.22 | 0.06 | unmet in mismatch, pending |
-| Bias start-up at -40 and 85 C (ns) | <= 200 | 57 to 73 | 80 to 94 | 44 to 57 | met |
-| Power at tt (mW) | <= 14 | 13.5 | | | met |
-| HRR2 (dB), printed | | 57.7 | 54.8 | 67.1 | |
-| HRR1 at tt, stretch (dB) | >= 35 | 32.4 | | | missed |
+| H3 over every other tone after trim (dB) | >= 0 | 23.9 | 22.7 | 20.2 | met |
+| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 31.2 | 27.2 | 35.0 | met |
+| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 17.0 to 38.8 | 9.96 to 21.4 | 23.2 to 37.1 | unmet at ss, 85 C, 1.08 V, pending |
+| Conversion gain (dB) | >= -8 | -2.1 | -5.3 | -1.9 | met |
+| Output phase error (deg) | <= 3 | 0.06 (4.04 worst of ten mismatch samples) | 0.34 | 0.03 | unmet in mismatch, pending |
+| Bias start-up at -40 and 85 C (ns) | <= 200 | 32 to 33 | 34 to 36 | 30.6 to 31.1 | met |
+| Power at tt (mW) | <= 14 | 12.7 | | | met |
+| HRR2 (dB), printed | | 30.0 | 22.7 | 32.5 | |
+| HRR1 at tt, stretch (dB) | >= 35 | 31.2 | | | missed |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. The trimmed codes, the feedthrough and the headroom of every signal device are in doc/design_review.rst.
+In this run the held point at ss, 85 C, 1.32 V reached the bench's 30-minute limit of that time and gave no figure, so the ss_cold range covers three of its four points. The limit is now 90 minutes.
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing, where both still miss (-9.89 dB and 23.4 dB, pending). The trimmed codes, the feedthrough and the headroom of every signal device are in doc/design_review.rst, and the range crossings, run on the schematic, in doc/crossings.md.
+
+## Layout
+
+One path's core, tuner and buffer are drawn as the cell core_path by layout/core_path.py, which places the kit's SG13_dev PCells and wires them. `make layout` writes build/layout/core_path.gds and doc/core_path.png, and `make drc lvs pex` runs the checks through `signoff run signoff/core_path.toml`. The doubler, switching, fold and common-gate pairs are interdigitated or common-centroid with dummies, and each tuner axis places its binary legs common-centroid along its row.
+
+![core_path](doc/core_path.png)
+
+| Figure | Value |
+|---|---|
+| Cell area | 39616 um2 |
+| DRC (kit deck), LVS | zero errors, match |
+| Wiring capacitance, whole cell | 2452 fF |
+| Wiring on each core output (x_p, x_n) | 184 fF and 185 fF, 19 fF between the two |
+| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 23.9, 26.7 and 22.1 mV extracted, against the row's 19 mV |
+
+These figures come from `signoff run signoff/core_path.toml --out build/cp_final`. The same bench gives 33.8 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
+
+The configuration signoff/core_path.toml holds the cell's own row and a planted fault, a dropped Via2 on one leg of the tuner, which LVS must catch.
 
 ## Ports
 
@@ -64,10 +86,10 @@ Two commands are needed on a fresh machine:
 - `make typ` runs the whole tripler at typical and prints HRR1, HRR2, gain and phase error.
 - `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
+`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make crossings` runs the tripler, review and start-up benches on the schematic at the range crossings that the corners leave out and writes doc/crossings.md. Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the sign-off command. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.
 
 ## Not built yet
 
-The drawn core with DRC, LVS and extraction, the Verilog-A model with `make model-check` and `make sweep-pin`, the datasheet, the phase-noise estimate, and the planted model and layout faults are not built yet. They are listed in signoff/pending with the rows that still miss their limits.
+The Verilog-A model with `make model-check` and `make sweep-pin`, the datasheet, the phase-noise estimate and the planted model fault are not built yet. They are listed in signoff/pending with the rows that still miss their limits.

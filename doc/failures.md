@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the tripler was brought up, with its cause and the fix. Figures name the run that showed them. All are schematic runs.
+Each entry is a failure met while the tripler was brought up, with its cause and the fix. Figures name the run that showed them. All are schematic runs unless the entry says otherwise.
 
 ## LO started at its peak
 
@@ -58,9 +58,106 @@ Nominal phase error is under 0.25 deg, but two of the ten mismatch samples excee
 - Cause not yet found. In the worst sample 2.6 deg is already present at the summing nodes and the output stage adds 1.6 deg. HRR2 falls to 26 to 34 dB in the mismatch set, so mismatch makes a differential 2fo that the nominal circuit lacks.
 - Not fixed yet. The row stays pending.
 
+## Phase error under mismatch (phase_error, attempt 2)
+
+The redesigned core and tuner (025dbae) give 0.44 to 3.56 deg over the ten mismatch samples at tt on the schematic, and sample 7 misses the 3 deg limit (`signoff sim signoff/tripler.toml mismatch --corner tt -j 3 --out build/mc`).
+
+We split sample 7 by rerunning its trim and measurement with the mismatch of chosen devices switched off (mm_ok=0), each with a twin on node 0 that keeps its draws, so every other device sees exactly the numbers of the signoff run. The diagnostic drives lotrim.bench.Trim on the sample's own netlist and header. The figures are signed, positive where Q leads I by more than 90 deg at 3fo. The nominal circuit gives about -0.2 deg at the summing node and 0.0 deg at the output.
+
+| Mismatch kept in | Summing node (deg) | Output (deg) |
+|---|---|---|
+| every block | +2.27 | +3.56 |
+| every block but out_stage | +2.15 | +2.39 |
+| cur_buf | +2.28 | +2.52 |
+| cur_buf fold reference (XMFR, XMFC) | +1.39 | +1.66 |
+| vec_tuner | +0.68 | +0.94 |
+| tripler_core | -0.90 | -0.59 |
+| bias_cgm | -0.34 | -0.10 |
+| out_stage | -0.08 | +1.23 |
+
+- The trim has no share. The second-axis codes are -2 on path I and +2 on path Q in all ten samples, which turn both paths' 3fo alike. Forcing them to one rotation leaves sample 7 at 3.56 deg, and both at zero gives 3.38 deg.
+- Cause: the largest share is the buffer's fold current. Each path's 80:1 fold mirror starts from one 3 um finger at L = 0.13 um, and the kit's model gives a 0.13 um device about 2% current spread from its length alone, whatever its width. We have not measured why the buffer's phase follows the fold current so closely. The likely reason is that the common-gate pair nearly starves at the core's current peak.
+- Cause, output stage: without its mismatch the ten samples give 0.09 to 2.39 deg, so it added up to 1.9 deg (sample 9). At fixed codes and nominal models, path I's output phase moves by -0.68 deg for 2% less current in every tail of the path, -0.59 deg for +2% on the first load resistor, -0.40 deg for +2% on the gate resistors and 0.12 to 0.23 deg per pair for 2 nm of gate length. Every tail of a path mirrors one four-cell reference (XNT), and the gate resistors were 0.5 um wide with 1.7% spread.
+- Fix in out_stage: XNT has 16 cells and the reference runs at 0.19 mA, and the gate resistors are 2 um wide at the same 1.3 kohm. The device count is unchanged, so every other block keeps its draws. The samples now give 0.22 to 3.75 deg (`signoff sim signoff/tripler.toml mismatch --corner tt -j 3 --out build/mc_after`). Against the run without output-stage mismatch, the stage's share fell from 0.78 to 0.56 deg rms over the ten samples, falling in five and rising in five. Sample 9 went from 2.36 to 1.24 deg. Sample 7 rose to 3.75 deg, because its output-stage share comes from the gain pairs (+0.47 deg) and the gate-bias replica (+0.36 deg), which the change leaves alone.
+- At tt the tripler bench gives HRR1 30.56 dB before and 30.48 dB after, gain -3.98 dB and -4.10 dB, and power 11.39 mW and 11.76 mW (`signoff sim signoff/tripler.toml tripler --corner tt`). The start-up bench at tt gives 32 ns. The other corners were not run.
+- Not fixed yet. Sample 7 keeps 2.39 deg with no output-stage mismatch at all, so out_stage alone cannot meet the row. We propose fold reference and fold sources in cur_buf at L = 0.26 um or longer, with the reference as several fingers and more fold current over the core's peak. That change has not been simulated, because cur_buf is being drawn. Longer gain pairs and a larger gate-bias replica in out_stage have not been tried either. The row stays pending.
+
 ## Tuner pairs in triode at 1.08 V (tuner_headroom, attempt 1)
 
 With the LO divided to 0.155 V per pin, the conducting tuner pairs still enter triode near the LO peaks at 1.08 V: -98 mV at ss_cold and -86 mV at ff, 85 C (`make review`).
 
 - Cause: the pair's source sits about 0.25 V below VDD and its drain at the summing node (0.57 V at ss_cold), which leaves too little for the pair's Vdsat plus the LO swing at 1.08 V.
 - Not fixed yet. The project's own tuner_headroom row stays pending.
+
+## Held code drifts with temperature (hrr1_held, attempt 2)
+
+The core and tuner were redesigned so that the feedthrough and the tuner's unit share one device law: a tail-less class-B doubler, tuner legs on the core's own switching gates at the core outputs, and a tuner unit set by a replica of the doubler (025dbae). On the schematic, 10 of the 12 held points meet 15 dB, against 4 of 12 before (`signoff sim signoff/tripler.toml held review -j 3 --out build/h4`).
+
+| Point | Feedthrough, trim to held (LSB) | HRR1 held (dB) | Gain (dB) |
+|---|---|---|---|
+| tt, -40 C, 1.08 V | 30.7 to 33.0 | 20.7 | -4.9 |
+| tt, 85 C, 1.08 V | 30.7 to 32.3 | 14.6 | -10.3 |
+| ss, -40 C, 1.08 V | 31.8 to 34.5 | 16.3 | -6.0 |
+| ss, 85 C, 1.08 V | 31.8 to 33.7 | 8.2 | -11.2 |
+| ff, 85 C, 1.08 V | 30.0 to 31.3 | 18.7 | -9.5 |
+| every point at 1.32 V | | 17.6 to 32.9 | |
+
+- The feedthrough in LSB now moves by -4 to +8% and its angle by about 1 deg, against 20 to 30% before.
+- Cause of the remaining misses: at 85 C and 1.08 V the core's 3fo falls 4.3 dB against -40 C, because the class-B doubler's current follows mobility at a fixed LO amplitude, and the output stage loses its fundamental rejection at 1.08 V. At ss, 85 C, 1.08 V the output stage passes the fundamental and 3fo with equal gain.
+- Not fixed by this attempt. The row stays pending.
+
+## Supply drift of the tuner unit (hrr1_held, attempt 3)
+
+From 1.08 to 1.32 V at tt and 27 C the feedthrough falls from 32.5 to 29.3 LSB. Mean currents in the basis run (schematic) show why: the doubler's current rises 12.6%, the replica's 14.7%, and the 32-unit tail's 25.7%, because the tail's Vds follows VDD while its reference sits at its own Vgs. We tried four changes, each in a basis run at 1.08 and 1.32 V (a scratch driver around `lotrim.bench.Trim.basis_run`):
+
+| Change | Feedthrough at 1.08 V / 1.32 V (LSB) | Ratio |
+|---|---|---|
+| as built | 32.50 / 29.31 | 1.109 |
+| replica cascoded by a copy of the switching pair | 33.63 / 30.06 | 1.119 |
+| tuner tails and reference at L = 1 um | 31.86 / 28.73 | 1.109 |
+| tails and reference three times wider | 30.24 / 26.57 | 1.138 |
+| reference drain lowered 80 mV by a series resistor | 31.53 / 28.37 | 1.111 |
+
+- None moved the supply drift, so none was kept. The tail current per unit rises 7 to 12% over the supply range in every variant, which points at the tail's output conductance at the pair-source level rather than at the reference.
+- The row stays pending with its best figure.
+
+## Tuner pairs in triode at 1.08 V (tuner_headroom, attempt 2)
+
+The redesign moved the tuner pairs to the core outputs, where their sources sit one Vgs below the switching gates. The review bench gives +189 mV at tt, 85 C, 1.08 V and +329 mV at ss, -40 C, 1.08 V for the pairs, and +39 to +50 mV for the tails, on the schematic (`build/h4`). The row is met.
+
+## Review bench judged an unselected leg
+
+At 1.32 V the tuner's margins read -17 mV for the pairs and -181 mV for the tails. The trimmed main code there was 29, so the 32-unit leg that the bench probed was off, and its leakage counted as conduction.
+
+- Cause: the bench probed only the largest leg and compared each device with its own peak current.
+- Fix: every leg is probed, and a device whose peak current per finger is under a tenth of its group's is left out. The tuner then reads +262 mV (pairs) and +215 mV (tails) at tt, 1.32 V.
+
+## 3fo lost to the drawn core's wiring
+
+The first drawing of core_path gave 25 mV of 3fo at the summing node against 56 mV on the schematic (`signoff run signoff/core_path.toml`). Each core output carried 265 fF of wiring, 75 fF of it to the other output, from the tuner's long pair rows.
+
+- Fix: the core and buffer were placed over the middle of the tuner, the two outputs on opposite sides of the tuner rows, and long parallel tracks spaced apart. The extracted 3fo rose to 32 mV, and each output now carries 184 fF with 19 fF between them.
+- Not fixed in full. With all wiring on the outputs removed the figure is only 40 mV, so most of what is left is coupling inside the wide fold, common-gate and switching devices. The output stage was redesigned for the extracted core instead.
+
+## Phase error under mismatch (phase_error, attempt 3)
+
+The fold reference became four separate fingers, and the bias block's fold outputs four units, so the two paths' fold currents no longer rest on one short device. On the schematic the ten samples give 0.05 to 2.29 deg, and the row is met (`signoff sim signoff/tripler.toml mismatch --corner tt --schematic -j 3 --out build/mc2`). Note that the added devices change every sample's random draws.
+
+## Gain lost on the extracted core
+
+With the extracted core_path the summing node carries less 3fo than on the schematic, and the old output stage gave -7.57 dB at tt, -9.41 dB at ss_cold and -7.91 dB at ff_hot (`signoff sim signoff/tripler.toml tripler --corner tt,ss_cold,ff_hot -j 3 --out build/ext_before`). HRR1 was 27.6, 23.9 and 30.9 dB and the tripler drew 11.75 mW at tt. All figures in this entry are on the extracted core with the schematic out_stage and bias.
+
+- Cause: the gain stages are capacitive at 3fo. Each load sees the next pair's gate and the Cgd cancelling caps, so wide pairs lose more at 3fo than their gm gives back, and the output pair's 28 um gates loaded the last stage most. At ss_cold the output pair's tail current also sets the 3fo swing, so the stage is in soft compression there. The split-tail corners fall with gm at ss, which left almost no fundamental rejection in the stage at ss_cold (0.7 dB in a block bench of out_stage alone).
+- Fix in out_stage: a fourth split-tail gain stage, narrower pairs at 22 to 26 uA/um, a 20 um output pair, split-tail caps cut to 60 to 95 fF for rejection at ss, load resistors 2 um wide, and XNT and every tail drawn with two fingers per cell (about 20 mV more tail headroom at 85 C and 1.08 V in the block bench). The output tail stays at 1.4 mA with a 670 ohm load.
+- Result (`--out build/ext_final`): gain -2.97 dB at tt, -5.93 dB at ss_cold and -3.03 dB at ff_hot, HRR1 31.6, 28.9 and 34.4 dB, and 12.72 mW at tt. HRR2 rose by 1.8 to 2.3 dB because the stage now rejects 2fo more as well.
+- At ss, 85 C and 1.08 V the gain is -11.05 dB and HRR1 18.8 dB (`--corner ss_cold --at temp=85 --out build/ext_ss_hot`), so the gain row would fail there. The summing node carries only 14.5 mV of 3fo at that point against 25 mV at ss_cold, and the output stage gives 22 dB from the summing node. We did not run the old stage at this point. Its block-bench gain there is 4 dB lower.
+- Mismatch at tt on the schematic gives 0.19 to 2.73 deg over the ten samples (`signoff sim signoff/tripler.toml mismatch --corner tt --schematic -j 2 --out build/mc_final`), against 2.29 deg worst before. The added devices shift the random draws of every later block, so the samples are not the same as before. A block Monte Carlo of out_stage alone (200 seeds, phase at 3fo from the summing node to the output) gives 0.73 deg rms between two paths, against 0.64 deg for the old stage. The loads fell from 0.33 to 0.25 deg and the pairs stayed at 0.36 deg, while the reference and tails rose from 0.36 to 0.43 deg, because the stage's phase now moves 0.30 deg per percent of tail current against 0.22 deg.
+- The review bench at ff, 85 C and 1.08 V gives margin_gain_tail_mv -38.8 and margin_output_tail_mv -30.1, against -48.1 and -63.4 for the old stage on the same extracted core (`signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 -j 1 --out build/review_hot`). The output pair fell from 305 to 101 mV there, and it sits at -0.7 mV at ff, -40 C and 1.08 V. At ss, 85 C and 1.08 V the tails give -23.6 and -22.9 mV (`--out build/review_sshot`).
+- Not fixed: the gain at ss, 85 C and 1.08 V, and the larger tail share of the phase error. Longer tails and XNT at the same W/L would quarter their mismatch. That change moves the split-tail corners and has not been run.
+
+## Held run over its time limit on the extracted core
+
+In `signoff run signoff/tripler.toml -j 6` the held point at ss, 85 C, 1.32 V was stopped at the bench's 30-minute limit and gave no figure. One transient of the extracted tripler took up to 12 minutes there while the machine also ran the crossings, and a held run makes five or six.
+
+- Cause: the extracted core has every finger as its own device (about 1400 per path against 230 on the schematic), so a transient runs four to five times longer.
+- Fix: the command benches may take 90 minutes a run. The sign-off run as a whole now takes about an hour on 8 cores, over the half hour aimed at.
