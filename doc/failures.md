@@ -161,3 +161,12 @@ In `signoff run signoff/tripler.toml -j 6` the held point at ss, 85 C, 1.32 V wa
 
 - Cause: the extracted core has every finger as its own device (about 1400 per path against 230 on the schematic), so a transient runs four to five times longer.
 - Fix: the command benches may take 90 minutes a run. The sign-off run as a whole now takes about an hour on 8 cores, over the half hour aimed at.
+
+## Gain at ss, 85 C, 1.08 V (gain_slow_hot_low, attempt 2)
+
+Attempt 1 is the fourth gain stage in "Gain lost on the extracted core", which left -9.89 dB at this crossing. Attempt 2 added a fifth split-tail gain stage to out_stage, a copy of the fourth (8 um pairs, 120 um tails, 60 fF split cap, 2.1 kohm loads, about 0.86 mW more at tt), with the output pair after it. It was run on the extracted core with `signoff sim signoff/tripler.toml tripler --corner ss_cold --at temp=85 -j 1` and again at -40 C.
+
+- At ss, 85 C, 1.08 V the gain rose to -5.35 dB, which meets the row. HRR1 stayed at 23.4 dB worst of band (28.8, 26.0 and 23.4 dB at 800, 813.5 and 827 MHz), so hrr1_slow_hot_low still misses.
+- At ss_cold the gain rose from -5.3 to -2.92 dB, but HRR1 after trim fell from 27.2 to 23.7 dB, under the hrr1_trim limit of 25 dB.
+- Cause, not yet confirmed by a run: the larger 3fo swing pushes the last stages into compression, and their third-order products (2 x 2fo - 3fo) put fundamental at the output that the trim, which solves on the summing node, cannot see.
+- Not adopted: a change that trades a met hrr1_trim at ss_cold for the gain at the crossing makes the product worse. out_stage stays at four gain stages.
