@@ -21,9 +21,8 @@ XES RTOP ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ a few mV at 0.19 mA
 * is a fixed share of the headroom. This holds the gain at ss_cold and the
 * tail margin at ff_hot_lv, which a constant-gm current cannot do at once.
 * Every tail of the path mirrors XNT, so its mismatch moves the phase of all
-* five stages at once (0.3 deg per percent of tail current at tt). XNT and
-* every tail therefore use two fingers per cell, which also lowers the tails'
-* Vdsat at 85 C and 1.08 V.
+* six stages at once. XNT and every tail therefore use two fingers per cell,
+* which also lowers the tails' Vdsat at 85 C and 1.08 V.
 XRR RTOP NREF VSS rppd w=2u l=28.6u $ 3.8 kohm, 0.23 mA at tt
 XNT NREF NREF VSS VSS sg13_lv_nmos w=128u l=0.5u ng=32 $ 16 tail cells of two fingers
 
@@ -47,8 +46,9 @@ XRGN BIASP G0N VSS rppd w=2u l=9.73u $ 1.3 kohm, wide for matching
 * (2 to 3 GHz at tt, lower at ss where gm falls). The caps are sized for
 * fundamental rejection at ss, which sets HRR1 there. The loads are
 * capacitive at 3fo, so the pairs run dense and narrow to keep the next gate
-* light. The stages invert, so five of them with the output pair's drains as
-* drawn keep OUT_P in phase with IN_P.
+* light. The fifth stage holds the gain at ss, 85 C, 1.08 V, where the core's
+* 3fo is lowest. Each stage drives the opposite side's load, so the five
+* stages and the output pair keep OUT_P in phase with IN_P.
 X0P G1N G0P S0P VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 25 uA/um at tt, narrow for bandwidth
 X0N G1P G0N S0N VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 25 uA/um at tt, narrow for bandwidth
 X0TP S0P NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.2 mA
@@ -89,12 +89,22 @@ X3KN G3N G4N cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
 X3RP VDD G4N VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
 X3RN VDD G4P VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
 
+X4P G5N G4P S4P VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 23 uA/um at tt, narrow for bandwidth
+X4N G5P G4N S4N VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 23 uA/um at tt, narrow for bandwidth
+X4TP S4P NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.18 mA
+X4TN S4N NREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 15 cells, 0.18 mA
+X4C S4P S4N cap_cmim w=6.25u l=6.25u $ 60 fF, corner above fo at ss
+X4KP G4P G5P cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
+X4KN G4N G5N cap_cmim w=1.63u l=1.63u $ 4 fF, cancels Cgd
+X4RP VDD G5N VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
+X4RN VDD G5P VSS rppd w=2u l=15.82u $ 2.1 kohm, 0.38 V drop at tt, wide for matching
+
 * OUTPUT PAIR
-X4P OUT_N G4P S4 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G4 light
-X4N OUT_P G4N S4 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G4 light
-X4T S4 NREF VSS VSS sg13_lv_nmos w=920u l=0.5u ng=230 $ 115 cells, 1.4 mA, sets the 3fo swing at ss_cold
-X4KP G4P OUT_P cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
-X4KN G4N OUT_N cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
-X4RP VDD OUT_N VSS rppd w=2u l=4.9u $ R_L 670 ohm, output pole below 3fo with 100 fF, 0.47 V drop
-X4RN VDD OUT_P VSS rppd w=2u l=4.9u $ R_L 670 ohm, output pole below 3fo with 100 fF, 0.47 V drop
+X5P OUT_N G5P S5 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G5 light
+X5N OUT_P G5N S5 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G5 light
+X5T S5 NREF VSS VSS sg13_lv_nmos w=792u l=0.5u ng=198 $ 99 cells, 1.2 mA, sets the output swing
+X5KP G5P OUT_P cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
+X5KN G5N OUT_N cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
+X5RP VDD OUT_N VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.47 V drop
+X5RN VDD OUT_P VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.47 V drop
 .ends out_stage

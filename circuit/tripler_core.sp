@@ -19,12 +19,14 @@ XM2 dbl_drain dbl_gate_n VSS VSS sg13_lv_nmos w=8u l=0.3u ng=16 $ 40 uA idle
 * TUNER REFERENCE
 * A scaled copy of the doubler on the same gates carries its mean current, so
 * the tuner's unit follows the doubler's current and conduction angle. The
-* capacitor takes the 2fo ripple off the mirror.
+* reference must settle within a few LO periods of the LO's start, because the
+* doubler's mean current rises with the LO and the tuner's unit with it. So the
+* mirror has no filter capacitor, and its 2fo ripple (about 2 mV on the tail
+* gate) only turns the tuner's vector, which the trim absorbs.
 XMR1 rep dbl_gate_p VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XMR2 rep dbl_gate_n VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XRP rep rep VDD VDD sg13_lv_pmos w=6u l=1u ng=3 $ about 35 uA at tt, long against Vds error
-XCR rep VDD cap_cmim w=18u l=18u $ 0.5 pF, 2 ns against the diode
-XRO IB_TUNE rep VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ two thirds of the replica current to the tuner
+XRO IB_TUNE rep VDD VDD sg13_lv_pmos w=16u l=1u ng=8 $ 8/3 of the replica current, for a fast tail gate in the tuner
 
 * SWITCH GATE BIAS
 * The switching pair's gate bias follows the output common mode, which the

@@ -47,7 +47,7 @@ XL0 OUT_P OUT_N GATE_P GATE_N NB C0 SIGN SIGN_B VDD VSS vec_tuner_leg n=1
 + C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0 IB_TUNE VDD VSS
 
 * TAIL REFERENCE
-XREF IB_TUNE IB_TUNE VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3 $ three unit cells, 25 uA at tt settles NB in about 2 ns
+XREF IB_TUNE IB_TUNE VSS VSS sg13_lv_nmos w=12u l=0.5u ng=12 $ twelve unit cells, 0.1 mA at tt, so the 126 tail cells on NB settle in about 1 ns
 
 * SECOND-AXIS GATES
 * The other LO axis reaches these pairs through the same coupling as the core's

@@ -312,9 +312,9 @@ One reviewer read the specification, the original plan, a description of the cha
      - this note
    * - C8
      - The tuner current exists only while the LO runs, and the start-up bench runs with the LO idle.
-     - minor
-     - Not fixed. The trim's settling after a code step (five LO periods) is not checked against the tuner mirror's time constant.
-     - not covered
+     - severe
+     - The case was worse than read: the tuner's unit rises with the LO's arrival, and its reference mirror and tail gate settled with a time constant of about 5 ns at ss, 85 C, 1.08 V, so every verify, refinement and band run measured a moving vector (up to 4 main-axis LSB off). The mirror lost its filter capacitor and the tail-gate reference carries four times the current. Each FFT window's halves now agree within 0.05 LSB. See the failure notes.
+     - ``settling`` row
    * - C9
      - The rsil resistor of the constant-gm generator may ring or start in a wrong state.
      - moderate
@@ -351,7 +351,7 @@ Cases of the corner closure
    * - D3
      - Gain misses -8 dB at ss, 85 C, 1.08 V, a point the three corners omit.
      - severe
-     - The output stage gained a fourth stage. The crossing is kept as two rows of our own, both still pending on the extracted core (-9.89 dB and 23.4 dB).
+     - The output stage gained a fourth and then a fifth gain stage, and the trim's second refinement nulls the output, which also holds the fundamental that the compressed stages make. The crossing is kept as two rows of our own, both met on the extracted core (-6.11 dB and 30.4 dB in the runs of the failure notes, attempt 3).
      - ``gain_slow_hot_low`` and ``hrr1_slow_hot_low`` rows
    * - D4
      - Tuner pairs and tails leave saturation at 1.08 V.

@@ -16,7 +16,7 @@ MOS = {
     "switch_bias": (1.0, 0.3, 1),       # tripler_core XMSH
     "tune_mirror": (0.5, 0.3, 2),       # tripler_core XMR1, XMR2
     "tune_diode": (2.0, 1.0, 3),        # tripler_core XRP
-    "tune_out": (2.0, 1.0, 2),          # tripler_core XRO
+    "tune_out": (2.0, 1.0, 8),          # tripler_core XRO
     "switch": (4.0, 0.13, 24),          # tripler_core XM3, XM4
     "fold": (3.0, 0.13, 80),            # cur_buf XMF1, XMF2
     "fold_ref": (3.0, 0.13, 4),         # cur_buf XMFR1 to XMFR4
@@ -24,7 +24,7 @@ MOS = {
     "common_gate": (3.0, 0.13, 34),     # cur_buf XMC1, XMC2
     "cascode_triode": (1.0, 0.5, 1),    # cur_buf XMCT
     "cascode_ref": (0.6, 0.13, 1),      # cur_buf XMCR
-    "tune_ref": (1.0, 0.5, 3),          # vec_tuner XREF
+    "tune_ref": (1.0, 0.5, 12),         # vec_tuner XREF
     "leg_tail": (1.0, 0.5, 1),          # vec_tuner_leg XT, fingers a unit
     "leg_switch": (0.6, 0.13, 1),       # vec_tuner_leg XSS, XSX, fingers a unit
     "leg_pair": (0.3, 0.13, 1),         # vec_tuner_leg XPS1, XPS2, XPX1, XPX2, fingers a unit
@@ -41,7 +41,6 @@ RPPD = {                                # length (um), width 0.5 um
 CMIM = {                                # side (um)
     "doubler": 14.0,                    # tripler_core XCD1, XCD2
     "switch": 20.0,                     # tripler_core XCS1, XCS2
-    "replica": 18.0,                    # tripler_core XCR
     "second": 12.0,                     # vec_tuner XCSP, XCSN
 }
 LEGS = [5, 4, 3, 2, 1, 0]               # code bits of the binary legs, 2**bit units each
@@ -523,9 +522,9 @@ def bias_islands_core():
 def replica_islands():
     """Tuner reference diode and its output on one gate, sources on VDD."""
     width, length, fingers = MOS["tune_diode"]
-    assert fingers == 3 and MOS["tune_out"] == (width, length, 2)
-    gates = ["d"] + ["rep"] * 5 + ["d"]
-    diffusions = ["rep", "rep", "VDD", "rep", "VDD", "ib_tune", "VDD", "VDD"]
+    assert fingers == 3 and MOS["tune_out"] == (width, length, 8)
+    gates = ["d"] + ["rep"] * 11 + ["d"]
+    diffusions = ["rep", "rep", "VDD", "rep", "VDD"] + ["ib_tune", "VDD"] * 4 + ["VDD"]
     return [(width, length, gates, diffusions)]
 
 
@@ -591,19 +590,8 @@ def draw_capacitors(x, y, bank):
         else:
             centres[top_net] = centre
             rect("TopMetal1", centre[0] - 1.0, centre[1] - 1.0, centre[0] + 1.0, centre[1] + 1.0, top_net)
-            if top_net != "rep":
-                label(6, top_net, *centre)
+            label(6, top_net, *centre)
         left += size + 3.0
-
-    if "rep" not in centres:
-        return points
-
-    # The replica plate leaves the MIM on TopMetal1 and drops to Metal3 beyond its right edge.
-    centre = centres["rep"]
-    landing = snap(round((left + 1.0) / 0.3) * 0.3)
-    rect("TopMetal1", centre[0], centre[1] - 0.82, landing, centre[1] + 0.82, "rep")
-    via(landing, centre[1], 3, 6, "rep")
-    points["rep"] = [(landing, landing, centre[1], 3)]
     return points
 
 
@@ -753,9 +741,9 @@ def tail_islands(axis):
     islands = [(width, length, gates + ["d"], diffusions + ["VSS"])]
     tail = "%s0_tail" % axis
     if axis == "M":
-        assert MOS["tune_ref"] == (width, length, 3)
-        islands.append((width, length, ["d"] + ["ib_tune"] * 4 + ["d"],
-                        [tail, tail, "VSS", "ib_tune", "VSS", "ib_tune", "ib_tune"]))
+        assert MOS["tune_ref"] == (width, length, 12)
+        islands.append((width, length, ["d"] + ["ib_tune"] * 13 + ["d"],
+                        [tail, tail, "VSS"] + ["ib_tune", "VSS"] * 6 + ["VSS"]))
     else:
         islands.append((width, length, ["d", "ib_tune", "d"], [tail, tail, "VSS", "VSS"]))
     return islands
@@ -852,8 +840,7 @@ bank = snap(math.ceil((right + 6.0) / 0.3) * 0.3 - 0.85)
 resistors = draw_resistors(bank, floor + 4.0)
 capacitors = draw_capacitors(bank + 2.4 * 8 + 6.0, floor + 4.0,
                              [("doubler", "LODB_P", "dbl_gate_p"), ("second", "LODB_P", "gate2_p"),
-                              ("doubler", "LODB_N", "dbl_gate_n"), ("second", "LODB_N", "gate2_n"),
-                              ("replica", "rep", "VDD")])
+                              ("doubler", "LODB_N", "dbl_gate_n"), ("second", "LODB_N", "gate2_n")])
 
 # JOINS BETWEEN BLOCKS
 axes = list(tuner.values())
@@ -883,13 +870,11 @@ joins = [
     ("sw_bias", pins(core["bias"], "sw_bias") + resistors["sw_bias"]),
     ("ib_tune", [pins(axis["tails"], "ib_tune")[0] for axis in tuner.values()]),
     ("ib_tune", pins(core["replica"], "ib_tune") + pins(tuner["M"]["tails"], "ib_tune")),
-    ("rep", pins(core["replica"], "rep") + capacitors["rep"]),
     ("VSS", [pins(axis["pair"], "VSS")[0] for axis in tuner.values()]),
     ("VSS", pins(switch, "VSS")[:1] + pins(pair["M"], "VSS")),
     ("VDD", [pins(axis["logic"][1], "VDD")[0] for axis in tuner.values()]),
     ("VDD", pins(core["replica"], "VDD") + pins(buffer["cg_low"], "VDD")[:1]),
     ("VDD", pins(core["replica"], "VDD") + pins(tuner["M"]["logic"][1], "VDD")),
-    ("VDD", pins(buffer["cg_low"], "VDD")[:1] + capacitors["VDD"]),
 ]
 for net, points in joins:
     link(net, points)

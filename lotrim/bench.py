@@ -24,13 +24,19 @@ class Trim:
         self.corner = corner
         self.transients = 0
         self.seconds = 0.0
+        self.drift = 0.0
 
     def simulate(self, run):
         began = time.monotonic()
         table = deck.simulate(run, self.corner)
         self.seconds += time.monotonic() - began
         self.transients += 1
+        self.drift = max(self.drift, deck.drift(run, table))
         return deck.phasors(run, table)
+
+    def settle_lsb(self):
+        """Worst settling drift of every run so far, in the smaller main-axis LSB of the two paths."""
+        return self.drift / min(abs(self.basis[path][1]) for path in PATHS)
 
     def measure(self, codes, frequency, name):
         """Figures of the tripler at one code and frequency, with the summing-node residuals."""
@@ -40,6 +46,7 @@ class Trim:
         result["power_mw"] = found["supply"][0].real * self.corner.vdd * 1e3
         result["paths"] = {path: figures.path_figures(found[f"out_{path}"], found[f"lo_{path}"]) for path in PATHS}
         result["residual"] = {path: found[f"sum_{path}"][1] for path in PATHS}
+        result["output"] = {path: found[f"out_{path}"][1] for path in PATHS}
         return result
 
     def basis_run(self, name):
@@ -72,7 +79,10 @@ class Trim:
             self.clamped += main_clamped + second_clamped
             codes[MAIN[path]], codes[SECOND[path]] = main_code, second_code
 
-        # Verify, then solve again around the verified code while that moves it
+        # Verify, then solve again around the verified code while that moves it. The first
+        # refinement nulls the summing node. Once two runs near the null are known, each later one
+        # nulls the output instead, which also holds the fundamental that the output stage makes
+        # from 2fo and 3fo.
         tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
         for step in range(REFINEMENTS):
             latest_codes, latest = tried[-1]
@@ -80,7 +90,13 @@ class Trim:
             for path in PATHS:
                 _, main_vector, second_vector = self.basis[path]
                 code = (latest_codes[MAIN[path]], latest_codes[SECOND[path]])
-                better = solve.refine(code, latest["residual"][path], main_vector, second_vector) if self.solved else None
+                target = 0j
+                if len(tried) > 1:
+                    earlier = tried[-2][1]
+                    target = solve.output_null(earlier["residual"][path], earlier["output"][path],
+                                               latest["residual"][path], latest["output"][path], abs(main_vector))
+                residual = latest["residual"][path] - target
+                better = solve.refine(code, residual, main_vector, second_vector) if self.solved else None
                 if better:
                     codes[MAIN[path]], codes[SECOND[path]] = better
             if codes == latest_codes or any(codes == earlier for earlier, _ in tried):
@@ -125,6 +141,7 @@ def tripler(corner):
         results.append(result)
     print_figures(figures.worst_of([{name: result[name] for name in FIGURES} for result in results]))
     say("power_mw", centre["power_mw"])
+    say("settle_lsb", trim.settle_lsb())
     say("transients", trim.transients)
     say("sim_seconds", trim.seconds)
 
@@ -158,6 +175,7 @@ def held(corner):
         print_figures(result, f"_{frequency / 1e6:.0f}")
         results.append(result)
     print_figures(figures.worst_of([{name: result[name] for name in FIGURES} for result in results]))
+    say("settle_lsb", max(trim.settle_lsb(), measurement.settle_lsb()))
     say("transients", trim.transients + measurement.transients)
 
 
@@ -168,6 +186,7 @@ def mismatch(corner):
     trim.report()
     print_figures(centre)
     say("power_mw", centre["power_mw"])
+    say("settle_lsb", trim.settle_lsb())
     say("transients", trim.transients)
 
 

@@ -14,8 +14,8 @@ LO_SOURCE_OHMS = 25         # per pin
 LOAD_FARADS = 100e-15       # mixer LO port, per side
 CODE_EDGE = 100e-12         # code pin rise and fall
 LO_RAMP_PERIODS = 3         # LO amplitude rise, raised cosine
-PERIODS = 8                 # FFT window, whole LO periods
-FIRST_SETTLE_PERIODS = 10   # after the LO starts
+PERIODS = 4                 # FFT window, whole LO periods; its two halves give the settling drift
+FIRST_SETTLE_PERIODS = 12   # after the LO starts, while the tuner's reference follows the LO's arrival
 STEP_SETTLE_PERIODS = 5     # after a code step
 STEPS_PER_PERIOD = 64       # largest transient step
 
@@ -188,3 +188,15 @@ def phasors(run, table):
     """{probe: phasors} for every segment of a run, in order."""
     names = [name for name, _ in PROBES]
     return [spectrum.measure(table, names, run.frequency, PERIODS, segment.end) for segment in run.segments]
+
+
+def drift(run, table, probes=("sum_i", "sum_q")):
+    """Largest change of the summing nodes' fundamental between the two halves of any segment's
+    window, in volts. A settled record changes by nothing."""
+    half = PERIODS // 2
+    worst = 0.0
+    for segment in run.segments:
+        late = spectrum.measure(table, probes, run.frequency, half, segment.end)
+        early = spectrum.measure(table, probes, run.frequency, half, segment.end - half / run.frequency)
+        worst = max([worst] + [abs(late[name][1] - early[name][1]) for name in probes])
+    return worst

@@ -20,12 +20,13 @@ CORE_GROUPS = {
     "tuner_pair": ("n", r"sw_gate_[pn]|xtune_gate2_[pn]", r"xtune_xa[ms]_xl\d_src_[sx]"),
     "tuner_tail": ("n", "ib_tune", r"xtune_xa[ms]_xl\d_tail"),
 }
+GAIN_STAGES = 5  # out_stage's split-tail stages x0 to x4; the output pair is x5
 OUTPUT_GROUPS = {
     "sink": ["xkp", "xkn"],
-    "gain_pair": [f"x{stage}{side}" for stage in range(4) for side in ("p", "n")],
-    "gain_tail": [f"x{stage}t{side}" for stage in range(4) for side in ("p", "n")],
-    "output_pair": ["x4p", "x4n"],
-    "output_tail": ["x4t"],
+    "gain_pair": [f"x{stage}{side}" for stage in range(GAIN_STAGES) for side in ("p", "n")],
+    "gain_tail": [f"x{stage}t{side}" for stage in range(GAIN_STAGES) for side in ("p", "n")],
+    "output_pair": [f"x{GAIN_STAGES}p", f"x{GAIN_STAGES}n"],
+    "output_tail": [f"x{GAIN_STAGES}t"],
 }
 CONDUCTING = 0.1  # share of a device's peak current per finger below which it counts as off
 PROBE_PERIODS = 4

@@ -53,3 +53,18 @@ def refine(code, residual, main, second):
     if step == (0, 0):
         return None
     return (quantise(code[0] + step[0])[0], quantise(code[1] + step[1])[0])
+
+
+def output_null(sum_a, out_a, sum_b, out_b, floor):
+    """The summing-node residual at which the output's fundamental is null, from two runs.
+
+    The output's fundamental is gain * sum + made: the output stage's gain at fo on the summing
+    node's residual, plus the fundamental that the stage makes itself from 2fo and 3fo. Two runs
+    at different codes give both. Where their summing-node residuals differ by less than floor,
+    the gain is not known and the target stays at zero.
+    """
+    if abs(sum_a - sum_b) < floor:
+        return 0j
+    gain = (out_a - out_b) / (sum_a - sum_b)
+    made = out_b - gain * sum_b
+    return -made / gain

@@ -1,3 +1,5 @@
+import numpy as np
+
 from lotrim import deck
 
 
@@ -18,3 +20,14 @@ def test_code_steps_have_real_edges():
 def test_main_axis_is_the_switching_lo():
     assert deck.MAIN == {"i": ("i", "i"), "q": ("q", "q")}
     assert deck.SECOND == {"i": ("i", "q"), "q": ("q", "i")}
+
+
+def test_drift_is_zero_on_a_settled_record_and_seen_on_a_moving_one():
+    frequency, periods = 813.5e6, 16
+    time = np.linspace(0, periods / frequency, periods * 256 + 1)
+    run = deck.Run(frequency, [deck.Segment({}, periods - deck.PERIODS)], "settled")
+    steady = np.cos(2 * np.pi * frequency * time)
+    growing = (1 + 0.05 * time * frequency / periods) * steady
+    for amplitude, expected in ((steady, 0.0), (growing, 0.05 * deck.PERIODS / 2 / periods)):
+        table = {"time": time, "sum_i": amplitude, "sum_q": amplitude}
+        assert abs(deck.drift(run, table) - expected) < 1e-4

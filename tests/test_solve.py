@@ -63,3 +63,12 @@ def test_refine_stands_within_the_rounding_bound():
     residual = 0.45 * main - 0.45 * second
     assert abs(residual) <= solve.rounding_bound(main, second)
     assert solve.refine((-23, 11), residual, main, second) is None
+
+
+def test_output_null_cancels_what_the_output_stage_makes():
+    gain, made = 5.7 * cmath.exp(2.3j), 4e-3 * cmath.exp(-0.4j)
+    output = lambda residual: gain * residual + made
+    first, second = 8.6e-3 * cmath.exp(0.4j), 0.9e-3 * cmath.exp(-3.07j)
+    target = solve.output_null(first, output(first), second, output(second), floor=2e-3)
+    assert abs(output(target)) < 1e-12
+    assert solve.output_null(first, output(first), first + 1e-3, output(first + 1e-3), floor=2e-3) == 0j

@@ -170,3 +170,41 @@ Attempt 1 is the fourth gain stage in "Gain lost on the extracted core", which l
 - At ss_cold the gain rose from -5.3 to -2.92 dB, but HRR1 after trim fell from 27.2 to 23.7 dB, under the hrr1_trim limit of 25 dB.
 - Cause, not yet confirmed by a run: the larger 3fo swing pushes the last stages into compression, and their third-order products (2 x 2fo - 3fo) put fundamental at the output that the trim, which solves on the summing node, cannot see.
 - Not adopted: a change that trades a met hrr1_trim at ss_cold for the gain at the crossing makes the product worse. out_stage stays at four gain stages.
+
+## Trim solved on the output (hrr1_slow_hot_low, attempt 1)
+
+The basis and the refinements were moved from the summing node to the output's fundamental, in case the output stage mixes 2fo and 3fo down to fo where the summing-node trim cannot see it. Run at ss, 85 C, 1.08 V on the extracted core (`signoff sim signoff/tripler.toml tripler --corner ss_cold --at temp=85 -j 1`).
+
+- The output stage compresses under the raw feedthrough: the output's fundamental rose only 3.8 times the summing node's for the main-axis step, against 6.1 times at code zero and 7.2 times near the null. The solve overshot, and after the verify and one refinement the summing node still held 15 mV of fundamental (output HRR1 5.9 dB). The run was stopped there.
+- The same runs show no fundamental made in the output stage: across three codes the output's fundamental was the summing node's times 6.1 to 7.2 at 131 to 135 deg, so the summing node is the right place to solve.
+- Not adopted. The trim solves at the summing node as before.
+
+## Trim measured before the tuner's unit settled
+
+At ss, 85 C, 1.08 V the trim's refinements moved the code by several LSB from one run to the next, and HRR1 at the trim frequency stayed near 26 dB where rounding alone leaves about 30 dB. A run at one refinement's code, held for 40 LO periods instead of 18 (extracted core, a copy of the bench's deck), showed the summing node's fundamental still moving at the end of the bench's window: the 8-period window after 10 periods of settling read -14.0 + 6.1j mV against -8.46 + 1.07j mV settled, 4.0 main-axis LSB off. Stepping the code from zero after the LO had run for 8 periods gave the same slow path, so the cause was not the code step.
+
+- Cause: the tuner's unit follows the doubler's mean current, which rises as the LO arrives. Two nodes followed it slowly: the replica mirror, whose 0.5 pF filter capacitor gave about 5 ns against the PMOS diode, and the tail gate NB, where a three-cell reference diode at 25 uA drove the gates of all 126 tail cells. With the capacitor removed, the tail gate alone still settled with about 4 LO periods at this corner.
+- Fix: the mirror has no filter capacitor, and its output and the tail-gate reference carry four times the current (XRO 8 fingers, XREF 12 cells), about 0.17 mW more at tt. The 2fo ripple on NB is 2 mV and the settled vector is unchanged (-8.48 + 0.98j mV at the same code). The settled point is reached within 12 periods. The bench now settles 12 periods after the LO starts and reads two-period halves of a 4-period window, and the `settling` row holds the drift between the halves under 0.1 LSB.
+- Result (`signoff sim signoff/tripler.toml tripler -j 4`, extracted core): drift 0.038 to 0.046 LSB; HRR1 after trim 33.2 dB at tt, 31.1 dB at ss_cold and 36.1 dB at ff_hot (31.2, 27.2 and 35.0 dB before); 26.2 dB at ss, 85 C, 1.08 V, which now meets hrr1_slow_hot_low (23.4 dB before); gain there -10.35 dB (-9.89 dB before); 12.88 mW at tt.
+
+## Fundamental made in the output stage
+
+With a fifth gain stage in out_stage, HRR1 after trim fell at every corner although the summing node was nulled as well as before. At ss_cold, at the same code and the same summing-node residual (0.89 mV), the output carried 21.1 mV of fundamental with a 2/3-current fifth stage against 8.5 mV with four stages, where the stage's gain at fo predicted 3.3 mV and 5.1 mV (`signoff sim signoff/tripler.toml tripler -j 4`, extracted core, trim and verify tables).
+
+- Cause: the late stages compress on 3fo, and with 2fo 23 dB under 3fo they make fundamental of their own (2 x 2fo - 3fo, and the tails' common mode mixing 3fo with 2fo). The summing-node trim cannot see it. Solving on the output alone fails (attempt 1 under hrr1_slow_hot_low), because the stage compresses under the basis run's large fundamental.
+- Fix: the first refinement still nulls the summing node. The second takes the two latest runs, both near the null, to learn the stage's gain at fo and the fundamental it makes (output = gain x summing node + made), and moves the summing node to the residual that nulls the output. It costs no transient.
+- Result, same runs with this refinement: the 2/3-current stage went from 25.2 to 35.5 dB worst of the three corners, and the full fifth stage from 25.9 to 33.1 dB.
+
+## Gain at ss, 85 C, 1.08 V (gain_slow_hot_low, attempt 3)
+
+Attempt 2 was judged with the unsettled bench above; its HRR1 drop at ss_cold came from the fundamental made in the output stage. With the settled bench and the output-referred refinement, four variants of the fifth stage were run on the extracted core at tt, ss_cold, ff_hot and the crossing (`signoff sim signoff/tripler.toml tripler -j 4`):
+
+| Fifth stage, output pair | HRR1 after trim, worst corner (dB) | Gain at ss_cold (dB) | Gain at the crossing (dB) | HRR1 at the crossing (dB) | Power at tt (mW) |
+|---|---|---|---|---|---|
+| none, 1.4 mA (four stages, summing-node trim) | 31.1 | -5.39 | -10.35 | 26.2 | 12.88 |
+| 0.18 mA tails, 1.4 mA | 33.1 | -2.91 | -5.69 | 30.7 | 13.87 |
+| 0.12 mA tails, 1.4 mA | 35.5 | -4.16 | -7.32 | 28.8 | 13.51 |
+| 0.14 mA tails, 1.4 mA | 32.5 | -3.50 | -6.49 | 29.7 | 13.66 |
+| 0.18 mA tails, 1.2 mA with a 780 ohm load | 29.0 | -3.53 | -6.11 | 30.4 | 13.45 |
+
+- Adopted: the full fifth stage with the output pair at 1.2 mA (last row). It keeps 1.9 dB over the gain limit at the crossing and 4 dB over the HRR1 limit at every corner. Power misses the 13 mW aim of the corner closure by 0.45 mW and meets the 14 mW limit.
