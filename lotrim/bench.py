@@ -57,12 +57,12 @@ class Trim:
         segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
                     Segment(second, deck.STEP_SETTLE_PERIODS)]
         found = self.simulate(Run(TRIM_FREQUENCY, segments, name))
-        vectors = {path: solve.basis(*(segment[f"sum_{path}"][1] for segment in found)) for path in PATHS}
-        return found, vectors
+        self.basis = {path: solve.basis(*(segment[f"sum_{path}"][1] for segment in found)) for path in PATHS}
+        return found, self.basis
 
     def run(self):
         """Codes trimmed at TRIM_FREQUENCY, and the measurement at that code and frequency."""
-        found, self.basis = self.basis_run("trim_basis")
+        found, _ = self.basis_run("trim_basis")
 
         # Solve per path, at the summing node where the sum is linear
         self.clamped, self.solved, self.raw = 0, True, {}

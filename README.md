@@ -54,11 +54,11 @@ One path's core, tuner and buffer are drawn as the cell core_path by layout/core
 |---|---|
 | Cell area | 39616 um2 |
 | DRC (kit deck), LVS | zero errors, match |
-| Wiring capacitance, whole cell | 2452 fF |
-| Wiring on each core output (x_p, x_n) | 184 fF and 185 fF, 19 fF between the two |
-| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 23.9, 26.7 and 22.1 mV extracted, against the row's 19 mV |
+| Wiring capacitance, whole cell | 2432 fF |
+| Wiring on each core output (x_p, x_n) | 184 fF each, 19 fF between the two |
+| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 24.6, 27.2 and 22.6 mV extracted, against the row's 19 mV |
 
-These figures come from `signoff run signoff/core_path.toml --out build/cp_final`. The same bench gives 33.8 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
+These figures come from `signoff run signoff/core_path.toml` in the clean-clone run of .ci/run (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 34.6 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
 
 The configuration signoff/core_path.toml holds the cell's own row and a planted fault, a dropped Via2 on one leg of the tuner, which LVS must catch.
 
