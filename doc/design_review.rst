@@ -392,7 +392,7 @@ Cases of the corner closure
 Figures after the redesign
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Extracted core in both paths, from ``signoff run signoff/tripler.toml -j 6`` (build/signoff/tripler):
+Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run (build/signoff/tripler), with the settled bench, the output-referred refinement and the five-stage output stage:
 
 .. list-table::
    :header-rows: 1
@@ -401,30 +401,37 @@ Extracted core in both paths, from ``signoff run signoff/tripler.toml -j 6`` (bu
      - tt
      - ss_cold
      - ff_hot
+     - ss, 85 C, 1.08 V
    * - feedthrough, path I and path Q (main-axis LSB)
-     - 30.8, 30.7
-     - 34.3, 34.2
-     - 29.0, 28.9
+     - 30.9, 30.8
+     - 34.4, 34.3
+     - 29.2, 29.1
+     - 34.5, 34.3
    * - codes CII, CIQ, CQI, CQQ
-     - -31, -1, 1, -31
-     - -35, 0, 0, -35
-     - -29, 0, 0, -29
+     - -33, 3, -4, -33
+     - -34, 1, -2, -34
+     - -31, 6, -6, -31
+     - -34, -1, 1, -34
    * - HRR1 after trim, worst of band (dB)
-     - 31.2
-     - 27.2
-     - 35.0
+     - 30.2
+     - 29.0
+     - 37.1
+     - 30.4
    * - gain, worst of band (dB)
-     - -2.1
-     - -5.3
-     - -1.9
+     - 0.3
+     - -3.5
+     - 1.7
+     - -6.1
    * - HRR2 (dB)
-     - 30.0
-     - 22.7
-     - 32.5
+     - 28.0
+     - 24.0
+     - 35.4
+     - 19.2
    * - power (mW)
-     - 12.7
-     - 7.8
-     - 19.8
+     - 13.45
+     - 8.27
+     - 20.8
+     - 8.85
 
 Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the trim point and at the held point (main-axis LSB, path I):
 
@@ -436,21 +443,23 @@ Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the 
      - 1.08 V, 85 C
      - 1.32 V, -40 C
      - 1.32 V, 85 C
-   * - tt (trim 30.8 LSB)
-     - 25.5 (32.7)
-     - 17.0 (32.5)
-     - 22.8 (29.5)
-     - 38.8 (29.6)
-   * - ss (trim 32.1 LSB)
-     - 21.4 (34.3)
-     - 9.96 (34.2)
-     - 21.0 (30.5)
-     - run limit reached (30.6)
-   * - ff (trim 29.9 LSB)
-     - 33.6 (31.6)
-     - 23.2 (31.4)
-     - 23.8 (28.9)
-     - 37.1 (29.0)
+   * - tt (trim 30.9 LSB)
+     - 26.2 (32.8)
+     - 15.5 (32.8)
+     - 23.9 (29.6)
+     - 25.6 (29.8)
+   * - ss (trim 32.2 LSB)
+     - 20.8 (34.4)
+     - 13.1 (34.5)
+     - 25.5 (30.5)
+     - 25.5 (30.8)
+   * - ff (trim 30.1 LSB)
+     - 29.2 (31.6)
+     - 16.5 (31.7)
+     - 26.4 (28.9)
+     - 26.5 (29.2)
+
+The ten mismatch samples at tt give 0.32 to 2.49 deg of phase error and 31.8 to 42.3 dB of HRR1 after trim. The added devices change every sample's random draws, so the samples are not the same as in the runs of the failure notes.
 
 Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV):
 
@@ -461,37 +470,64 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - tt, -40 C
      - tt, 85 C
      - ss, -40 C
+     - ss, 85 C
+     - ff, -40 C
+     - ff, 85 C
    * - doubler pair
-     - 67
-     - 93
      - 65
+     - 91
+     - 63
+     - 88
+     - 69
+     - 92
    * - switching pair
-     - 201
+     - 202
      - 84
-     - 245
+     - 246
+     - 131
+     - 165
+     - 47
    * - fold sources
-     - 51
-     - 55
+     - 50
+     - 54
      - 34
-   * - common-gate pair
-     - 163
-     - 149
-     - 171
-   * - tuner pairs
-     - 306
-     - 215
-     - 354
-   * - tuner tails
-     - 72
-     - 76
+     - 34
      - 66
+     - 70
+   * - common-gate pair
+     - 161
+     - 150
+     - 171
+     - 155
+     - 147
+     - 136
+   * - tuner pairs
+     - 305
+     - 218
+     - 355
+     - 272
+     - 255
+     - 170
+   * - tuner tails
+     - 71
+     - 72
+     - 65
+     - 66
+     - -155
+     - 77
    * - gain-stage tails
-     - 12
-     - -30
-     - 25
+     - 10
+     - -28
+     - 27
+     - -21
+     - -8
+     - -38
    * - output tail
-     - 34
-     - -27
-     - 41
+     - 53
+     - -18
+     - 59
+     - -13
+     - 46
+     - -24
 
-The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row, and the gain at that crossing is kept as a row of its own.
+The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails' -155 mV at ff, -40 C comes from unselected legs: their tails sit at VSS (Vds under 10 mV) yet carry up to 1.2 uA peak per finger (0.7 uA mean), more than a tenth of the group's peak, so the bench counts them. The same reading gives -145 mV at ss with bcs passives. Where that current comes from has not been run down, and the bench's test of conduction is not yet changed.

@@ -26,23 +26,22 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
 
 ## Results
 
-Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml -j 6` (build/signoff/tripler). The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler). The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| H3 over every other tone after trim (dB) | >= 0 | 23.9 | 22.7 | 20.2 | met |
-| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 31.2 | 27.2 | 35.0 | met |
-| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 17.0 to 38.8 | 9.96 to 21.4 | 23.2 to 37.1 | unmet at ss, 85 C, 1.08 V, pending |
-| Conversion gain (dB) | >= -8 | -2.1 | -5.3 | -1.9 | met |
-| Output phase error (deg) | <= 3 | 0.06 (4.04 worst of ten mismatch samples) | 0.34 | 0.03 | unmet in mismatch, pending |
-| Bias start-up at -40 and 85 C (ns) | <= 200 | 32 to 33 | 34 to 36 | 30.6 to 31.1 | met |
-| Power at tt (mW) | <= 14 | 12.7 | | | met |
-| HRR2 (dB), printed | | 30.0 | 22.7 | 32.5 | |
-| HRR1 at tt, stretch (dB) | >= 35 | 31.2 | | | missed |
+| H3 over every other tone after trim (dB) | >= 0 | 28.0 | 24.0 | 24.3 | met |
+| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 30.2 | 29.0 | 37.1 | met |
+| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 15.5 to 26.2 | 13.1 to 25.5 | 16.5 to 29.2 | unmet at ss, 85 C, 1.08 V, pending |
+| Conversion gain (dB) | >= -8 | 0.3 | -3.5 | 1.7 | met |
+| Output phase error (deg) | <= 3 | 0.48 (2.49 worst of ten mismatch samples) | 0.13 | 0.07 | met |
+| Bias start-up at -40 and 85 C (ns) | <= 200 | 31.9 to 33.1 | 34.1 to 34.7 | 30.6 to 30.7 | met |
+| Power at tt (mW) | <= 14 | 13.45 | | | met |
+| HRR2 (dB), printed | | 28.0 | 24.0 | 35.4 | |
+| HRR1 at tt, stretch (dB) | >= 35 | 30.2 | | | missed |
+| Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.041 | 0.043 | 0.033 | met |
 
-In this run the held point at ss, 85 C, 1.32 V reached the bench's 30-minute limit of that time and gave no figure, so the ss_cold range covers three of its four points. The limit is now 90 minutes.
-
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing, where both still miss (-9.89 dB and 23.4 dB, pending). The trimmed codes, the feedthrough and the headroom of every signal device are in doc/design_review.rst, and the range crossings, run on the schematic, in doc/crossings.md.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.11 dB and 30.4 dB, both met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record holds schematic runs made before the tuner-reference and output-stage changes; of its crossings only ss with bcs passives was run again since, on the extracted core, and met there (see the pending list).
 
 ## Layout
 

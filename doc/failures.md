@@ -208,3 +208,4 @@ Attempt 2 was judged with the unsettled bench above; its HRR1 drop at ss_cold ca
 | 0.18 mA tails, 1.2 mA with a 780 ohm load | 29.0 | -3.53 | -6.11 | 30.4 | 13.45 |
 
 - Adopted: the full fifth stage with the output pair at 1.2 mA (last row). It keeps 1.9 dB over the gain limit at the crossing and 4 dB over the HRR1 limit at every corner. Power misses the 13 mW aim of the corner closure by 0.45 mW and meets the 14 mW limit.
+- With the settled bench, the output-referred refinement and this output stage, the ten mismatch samples at tt give 0.32 to 2.49 deg of phase error (4.04 deg worst before), so the phase_error row is met, and the held row's worst point rose from 9.96 to 13.1 dB (`signoff run signoff/tripler.toml` in the clean-clone run of .ci/run). The added devices change every sample's random draws, so the samples are not the same as before.
