@@ -35,7 +35,7 @@ review: venv layout
 	signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --out build/review/hot
 
 # Range crossings outside CI, recorded in doc/crossings.md
-crossings: venv
+crossings: venv layout
 	$(PYTHON) -m lotrim.crossings
 
 # LAYOUT
@@ -58,12 +58,22 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# The tripler's configuration holds most of the runs and takes the machine's cores. The small
+# configurations run beside it on one core each, and their reports follow its own.
+MAIN_CONFIG := signoff/tripler.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: venv layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	  echo "== pending items of $$config"; cat signoff/pending; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo "== signoff run -j 1 $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== pending items"; cat signoff/pending; exit $$status
 
 # GENERATED TEST CASES
 cases: venv

@@ -381,13 +381,23 @@ Cases of the corner closure
    * - D9
      - The review bench read the tuner's margin from a leg that the code leaves off.
      - moderate
-     - Every leg is probed, and a device off by its current per finger is left out.
+     - Every leg is probed, and only the legs, and the pair sides, that path I's code selects are judged; a judged device counts while it carries a tenth of its own peak current.
      - ``review.margin_tuner_*``
    * - D10
      - A dropped via on one side of a cross-connection leaves the layout one net short.
      - severe
      - Planted as a patch of the layout script.
      - ``core_path`` fault, caught by LVS
+   * - D11
+     - The sign-off run takes 72 minutes, over the half hour aimed at: Magic extracts each finger as a device (1396 a path), and one held point ran 57 minutes.
+     - moderate
+     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit at tt; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's. The failure notes hold the figures.
+     - ``tests/test_fingers.py``; ``hrr1_trim``, ``gain`` and ``power`` figures at tt against the clean-clone run before the change
+   * - D12
+     - At ss with bcs passives and 1.08 V, a crossing of the specification's ranges, the doubler left saturation at -40 C and the gain missed -8 dB at 85 C (schematic, before the tuner-reference and output-stage changes).
+     - severe
+     - Met on the extracted core after those changes; the crossing is now a configuration of our own, signoff/tripler_bcs.toml, with the corner ss_bcs.
+     - ``doubler_headroom_bcs``, ``gain_bcs_hot`` and ``hrr1_bcs_hot`` rows
 
 Figures after the redesign
 ^^^^^^^^^^^^^^^^^^^^^^^^^^

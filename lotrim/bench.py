@@ -39,7 +39,8 @@ class Trim:
         return self.drift / min(abs(self.basis[path][1]) for path in PATHS)
 
     def measure(self, codes, frequency, name):
-        """Figures of the tripler at one code and frequency, with the summing-node residuals."""
+        """Figures of the tripler at one code and frequency, with each path's fundamental at the
+        summing node (residual) and at the output (output), which the refinements null."""
         run = Run(frequency, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name)
         found = self.simulate(run)[0]
         result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
@@ -50,7 +51,9 @@ class Trim:
         return result
 
     def basis_run(self, name):
-        """Phasors at code zero, then a step on each path's main axis, then on its second axis."""
+        """Phasors at code zero, then a step on each path's main axis, then on its second axis.
+        Keeps each path's (feedthrough, main-axis, second-axis) vectors as self.basis and returns
+        the segments' phasors."""
         zero = {}
         main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
         second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
@@ -58,11 +61,11 @@ class Trim:
                     Segment(second, deck.STEP_SETTLE_PERIODS)]
         found = self.simulate(Run(TRIM_FREQUENCY, segments, name))
         self.basis = {path: solve.basis(*(segment[f"sum_{path}"][1] for segment in found)) for path in PATHS}
-        return found, self.basis
+        return found
 
     def run(self):
         """Codes trimmed at TRIM_FREQUENCY, and the measurement at that code and frequency."""
-        found, _ = self.basis_run("trim_basis")
+        found = self.basis_run("trim_basis")
 
         # Solve per path, at the summing node where the sum is linear
         self.clamped, self.solved, self.raw = 0, True, {}
@@ -162,9 +165,9 @@ def held(corner):
 
     # Feedthrough drift against the trim point
     measurement = Trim(corner)
-    _, vectors = measurement.basis_run("held_basis")
+    measurement.basis_run("held_basis")
     for path in PATHS:
-        for point, found in (("trim", trim.basis[path]), ("held", vectors[path])):
+        for point, found in (("trim", trim.basis[path]), ("held", measurement.basis[path])):
             size, angle = feedthrough(found)
             say(f"feedthrough_{point}_{path}_lsb", size)
             say(f"feedthrough_{point}_{path}_deg", angle)

@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import solve, spectrum
+from . import fingers, solve, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["circuit/tripler_path.sp", "circuit/tripler.sp"]
@@ -42,6 +42,11 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
+# A corner whose model cards draw mismatch. Its runs keep the extraction's fingers apart, since
+# an instance with m draws once for all its copies.
+MISMATCH = re.compile(r"(?m)^\.lib\s.*_mismatch\s*$")
+
+
 class SimulationError(RuntimeError):
     """ngspice stopped, or left an error in its log."""
 
@@ -61,8 +66,11 @@ class Corner:
                    if not os.environ.get(name)]
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-        return cls(Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        header, netlist, folder = (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
+                                   Path(os.environ["SIGNOFF_DIR"]))
+        if not MISMATCH.search(header):
+            netlist = fingers.write(netlist, folder)
+        return cls(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
     def at(self, vdd, temp):
         """The same process and passives at another supply and temperature."""

@@ -49,7 +49,7 @@ def flatten(cells, name, nets=None, prefix="", path="", parameters=None):
         named = [nets.get(pin, f"{prefix}{pin}") for pin in pins]
         if model in MODELS:
             drain, gate, source = named[:3]
-            count = fingers(settings.get("ng", "1"), parameters)
+            count = fingers(settings.get("ng", "1"), parameters) * fingers(settings.get("m", "1"), parameters)
             yield Device(f"{path}{words[0]}", MODELS[model], gate, frozenset((drain, source)), count)
         elif model in cells:
             inner = dict(zip(cells[model][0], named))

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import deck, devices, spectrum
 from .bench import TRIM_FREQUENCY, Trim, say
-from .deck import Run, Segment
+from .deck import MAIN, SECOND, Run, Segment
 
 # SIGNAL DEVICES OF PATH I
 # Each group prints its worst Vds - Vdsat over the LO cycle while it conducts. The groups of
@@ -28,7 +28,8 @@ OUTPUT_GROUPS = {
     "output_pair": [f"x{GAIN_STAGES}p", f"x{GAIN_STAGES}n"],
     "output_tail": [f"x{GAIN_STAGES}t"],
 }
-CONDUCTING = 0.1  # share of a device's peak current per finger below which it counts as off
+CONDUCTING = 0.1  # share of its own peak current below which a device counts as off
+TUNER_NET = re.compile(r"xtune_xa([ms])_xl(\d)_(tail|src_[sx])")  # axis, leg bit and node of a tuner leg
 PROBE_PERIODS = 4
 
 # One probed finger stands for every finger on the same nets: (path, kind, fingers probed, fingers in all, channel)
@@ -78,22 +79,33 @@ def probe_deck(run, corner, table, found):
     return text
 
 
-def margins(table, start, found):
+def selected(member, codes):
+    """Whether path I's code selects the tuner leg, and for a pair the side, that a member is
+    part of. The select gates of a leg are high only for a set magnitude bit, the straight pair's
+    for a positive code and the crossed pair's for a negative one. Other devices always count."""
+    for net in member.channel:
+        match = TUNER_NET.fullmatch(net)
+        if match:
+            axis, bit, node = match.groups()
+            code = codes[MAIN["i"] if axis == "m" else SECOND["i"]]
+            side = "src_x" if code < 0 else "src_s"
+            return bool(abs(code) >> int(bit) & 1) and node in ("tail", side)
+    return True
+
+
+def margins(table, start, found, codes):
     """{group: worst Vds - Vdsat in volts} over the record after start, while each device conducts.
 
-    A device conducts while its current is above CONDUCTING of its own peak; a device whose
-    peak per finger is under CONDUCTING of its group's is left out, as the legs of an
-    unselected code bit are.
+    A device conducts while its current is above CONDUCTING of its own peak. The tuner's legs
+    that the code leaves unselected are not judged: their tails sit at VSS, and at ff, -40 C
+    they still carry up to 0.7 uA a finger on average, under a tenth of a selected leg's.
     """
     inside = table["time"] >= start
     worst_of = {}
     for group, members in found.items():
-        currents = {member: np.abs(table[column(member, "ids")][inside]) for member in members}
-        peak = max(current.max() / member.fingers for member, current in currents.items())
+        currents = {member: np.abs(table[column(member, "ids")][inside]) for member in members if selected(member, codes)}
         worst = np.inf
         for member, current in currents.items():
-            if current.max() / member.fingers < CONDUCTING * peak:
-                continue
             headroom = np.abs(table[column(member, "vds")][inside]) - np.abs(table[column(member, "vdss")][inside])
             worst = min(worst, headroom[current >= CONDUCTING * current.max()].min())
         worst_of[group] = float(worst)
@@ -167,7 +179,7 @@ def main():
 
         for name, value in core_figures(table, start, TRIM_FREQUENCY, found).items():
             say(name, value)
-        for group, value in margins(table, start, found).items():
+        for group, value in margins(table, start, found, codes).items():
             say(f"margin_{group}_mv", value * 1e3)
         statistics = dict(re.findall(r"(?m)^(Circuit Equations|Accepted timepoints)\s*=\s*(\d+)", text))
         say("circuit_equations", int(statistics["Circuit Equations"]))

@@ -26,7 +26,7 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
 
 ## Results
 
-Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler). The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler). Runs without mismatch simulate the extraction with each device's identical parallel fingers written once with m, which is the same circuit (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time; the mismatch samples simulate every finger, since the kit's model draws once for an instance with m. The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Two commands are needed on a fresh machine:
 - `make typ` runs the whole tripler at typical and prints HRR1, HRR2, gain and phase error.
 - `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make crossings` runs the tripler, review and start-up benches on the schematic at the range crossings that the corners leave out and writes doc/crossings.md. Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
+`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out and writes doc/crossings.md. Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.
 

@@ -131,6 +131,7 @@ At 1.32 V the tuner's margins read -17 mV for the pairs and -181 mV for the tail
 
 - Cause: the bench probed only the largest leg and compared each device with its own peak current.
 - Fix: every leg is probed, and a device whose peak current per finger is under a tenth of its group's is left out. The tuner then reads +262 mV (pairs) and +215 mV (tails) at tt, 1.32 V.
+- That test still failed at ff, -40 C, 1.08 V: the tails read -155 mV (-145 at ss with bcs passives) from unselected legs whose tails sit at VSS (Vds under 10 mV) yet carry 0.03 to 0.7 uA a finger on average and up to 1.2 uA at peak, which is 13% of a selected leg's peak per finger. Now the bench judges the legs that path I's code selects, and for a pair the side that its sign selects, as the select logic does; the current test only picks the instants at which a judged device conducts.
 
 ## 3fo lost to the drawn core's wiring
 
@@ -209,3 +210,11 @@ Attempt 2 was judged with the unsettled bench above; its HRR1 drop at ss_cold ca
 
 - Adopted: the full fifth stage with the output pair at 1.2 mA (last row). It keeps 1.9 dB over the gain limit at the crossing and 4 dB over the HRR1 limit at every corner. Power misses the 13 mW aim of the corner closure by 0.45 mW and meets the 14 mW limit.
 - With the settled bench, the output-referred refinement and this output stage, the ten mismatch samples at tt give 0.32 to 2.49 deg of phase error (4.04 deg worst before), so the phase_error row is met, and the held row's worst point rose from 9.96 to 13.1 dB (`signoff run signoff/tripler.toml` in the clean-clone run of .ci/run). The added devices change every sample's random draws, so the samples are not the same as before.
+
+## Sign-off run over its half hour
+
+The clean-clone run of .ci/run took 72 minutes, against the 30 that the work aims at. Its longest job, the held point at ss, -40 C, 1.08 V, took 57 minutes: each of its held transients took 14 to 16 minutes there, against 1 to 3 at the other points, on the same number of time points.
+
+- Cause: Magic extracts every finger of core_path as a device of its own, 1396 transistors a path against 275 distinct ones, and each is a PSP evaluation at every Newton step.
+- Fix: runs whose model cards draw no mismatch simulate a copy of signoff's netlist in which the fingers that join the same four nets with the same width, length and junctions are one instance with m (lotrim.fingers); the kit's model scales every current and charge by m. On the extracted core at tt the tripler bench gives the same figures to every printed digit (HRR1 30.1678 dB, gain 0.297975 dB, power 13.4524 mW, as in the clean-clone run) and the held point at ss, -40 C, 1.08 V the same 20.8199 dB, in 4.5 minutes against 57 (`signoff sim signoff/tripler.toml tripler --corner tt` and `... held --corner ss_cold --at temp=-40 --at vdd=1.08`).
+- Not taken: combining in mismatch samples too. The kit's model draws once for an instance with m, so combined fingers share their width and length draws where Magic's fingers draw apart. With that netlist the ten samples gave 0.43 to 4.81 deg of phase error (sample 9 the worst; with the width and length draws set to zero it gives 1.6 deg), against 0.32 to 2.49 deg with the fingers apart. The mismatch samples keep signoff's netlist as it is; a device whose fingers vary together, as one schematic device's length does in the kit's model, would take the phase error over its limit in that sample.
