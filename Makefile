@@ -58,9 +58,11 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# The tripler's configuration holds most of the runs and takes the machine's cores. The small
-# configurations run beside it on one core each, and their reports follow its own.
+# The tripler's configuration holds most of the runs. It runs ten at once, so that its ten
+# mismatch samples, the longest runs, go side by side rather than in two waves on eight cores.
+# The small configurations run beside it on one core each, and their reports follow its own.
 MAIN_CONFIG := signoff/tripler.toml
+MAIN_JOBS := 10
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: venv layout
@@ -68,7 +70,7 @@ signoff: venv layout
 	for config in $(SIDE_CONFIGS); do \
 	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	echo "== signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG)"; signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIDE_CONFIGS); do \
 	  echo "== signoff run -j 1 $$config"; cat build/logs/$$(basename $$config .toml).log; \
