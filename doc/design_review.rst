@@ -391,7 +391,7 @@ Cases of the corner closure
    * - D11
      - The sign-off run takes 72 minutes, over the half hour aimed at: Magic extracts each finger as a device (1396 a path), and one held point ran 57 minutes.
      - moderate
-     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit at tt; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's. The failure notes hold the figures.
+     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. The clean-clone run now takes 36.2 minutes, still over the half hour: the per-finger mismatch samples are 57% of its job time. The failure notes hold the figures.
      - ``tests/test_fingers.py``; ``hrr1_trim``, ``gain`` and ``power`` figures at tt against the clean-clone run before the change
    * - D12
      - At ss with bcs passives and 1.08 V, a crossing of the specification's ranges, the doubler left saturation at -40 C and the gain missed -8 dB at 85 C (schematic, before the tuner-reference and output-stage changes).
@@ -523,7 +523,7 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - 72
      - 65
      - 66
-     - -155
+     - 80
      - 77
    * - gain-stage tails
      - 10
@@ -540,4 +540,6 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - 46
      - -24
 
-The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails' -155 mV at ff, -40 C comes from unselected legs: their tails sit at VSS (Vds under 10 mV) yet carry up to 1.2 uA peak per finger (0.7 uA mean), more than a tenth of the group's peak, so the bench counts them. The same reading gives -145 mV at ss with bcs passives. Where that current comes from has not been run down, and the bench's test of conduction is not yet changed.
+The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails read -155 mV at ff, -40 C until the bench judged the legs that the code selects: the unselected legs' tails sit at VSS and carry 0.03 to 0.7 uA a finger on average there, under a tenth of a selected leg's, which the bench had counted by their peak (failure notes, Review bench judged an unselected leg). Why an open select switch passes that much at ff, -40 C has not been run down.
+
+Since the fingers of each device are combined in runs without mismatch, the clean-clone run of .ci/run gives the same figures as before at every corner and held point, and the same ten mismatch samples, since those still simulate every finger. At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml) the doubler keeps 18.0 mV at -40 C and 43.6 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.5 dB.

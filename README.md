@@ -41,7 +41,7 @@ Every figure below comes from ngspice with both paths' core_path extracted from 
 | HRR1 at tt, stretch (dB) | >= 35 | 30.2 | | | missed |
 | Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.041 | 0.043 | 0.033 | met |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.11 dB and 30.4 dB, both met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record holds schematic runs made before the tuner-reference and output-stage changes; of its crossings only ss with bcs passives was run again since, on the extracted core, and met there (see the pending list).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.11 dB and 30.4 dB, both met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 18.0 mV at -40 C and 43.6 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.5 dB (extracted core).
 
 ## Layout
 
