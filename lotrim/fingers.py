@@ -21,6 +21,8 @@ def device(tokens):
     """(nets, model, parameters) of a kit transistor line, or None for any other line."""
     if len(tokens) < 6 or tokens[0][0] not in "Xx" or tokens[5] not in TRANSISTORS:
         return None
+    if not all("=" in token for token in tokens[6:]):  # a trailing comment: kept as written
+        return None
     parameters = dict(token.split("=", 1) for token in tokens[6:])
     if "m" in parameters or "ng" in parameters or not all(key in parameters for key in JUNCTIONS):
         return None

@@ -42,6 +42,7 @@ def test_other_lines_are_kept(tmp_path):
     assert "X8 tail VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=2" in lines
     assert "X9 S_P VSS rppd w=0.5u l=2u" in lines
     assert "Cw0 S_P VSS 1.5f" in lines
+    assert "X10 S_N A_N tail VSS sg13_lv_nmos ad=57f pd=0.68u as=60f ps=0.7u w=0.3u l=0.13u $ a schematic comment" in lines
     assert lines[0].startswith("* Written by lotrim.fingers")
 
 
@@ -56,4 +57,4 @@ def test_device_count_is_the_same_after_combining(tmp_path):
     before = devices.flatten(devices.subcircuits((CASES / "fingers_extracted.sp").read_text()), "core_path")
     after = devices.flatten(devices.subcircuits(path.read_text()), "core_path")
     count = lambda found: sum(device.fingers for device in found)
-    assert count(before) == count(after) == 10
+    assert count(before) == count(after) == 11

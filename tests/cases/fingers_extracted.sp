@@ -11,6 +11,7 @@ X6 S_N A_N tail VSS sg13_lv_nmos ad=57f pd=0.68u as=60f ps=0.7u w=0.3u l=0.5u pr
 X7 VDD A_P S_P VDD sg13_lv_pmos ad=57f pd=0.68u as=60f ps=0.7u w=0.3u l=0.13u pre_layout=0
 X8 tail VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=2
 X9 S_P VSS rppd w=0.5u l=2u
+X10 S_N A_N tail VSS sg13_lv_nmos ad=57f pd=0.68u as=60f ps=0.7u w=0.3u l=0.13u $ a schematic comment
 Cw0 S_P VSS 1.5f
 .ends core_path
 .subckt other A_P S_P VSS
