@@ -25,6 +25,7 @@ class Trim:
         self.transients = 0
         self.seconds = 0.0
         self.drift = 0.0
+        self.start = None
 
     def simulate(self, run):
         began = time.monotonic()
@@ -32,6 +33,7 @@ class Trim:
         self.seconds += time.monotonic() - began
         self.transients += 1
         self.drift = max(self.drift, deck.drift(run, table))
+        self.start = deck.Start(self.corner.folder / deck.state_file(run), run.segments[-1].codes)
         return deck.phasors(run, table)
 
     def settle_lsb(self):
@@ -40,8 +42,14 @@ class Trim:
 
     def measure(self, codes, frequency, name):
         """Figures of the tripler at one code and frequency, with each path's fundamental at the
-        summing node (residual) and at the output (output), which the refinements null."""
-        run = Run(frequency, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name)
+        summing node (residual) and at the output (output), which the refinements null.
+
+        After the first run, each run starts from the state that the last one left, settled at
+        a whole LO period, so it needs only the settling of a code step."""
+        if self.start:
+            run = Run(frequency, [Segment(codes, deck.RESUME_SETTLE_PERIODS)], name, start=self.start)
+        else:
+            run = Run(frequency, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name)
         found = self.simulate(run)[0]
         result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
         result["power_mw"] = found["supply"][0].real * self.corner.vdd * 1e3

@@ -17,6 +17,7 @@ LO_RAMP_PERIODS = 3         # LO amplitude rise, raised cosine
 PERIODS = 4                 # FFT window, whole LO periods; its two halves give the settling drift
 FIRST_SETTLE_PERIODS = 12   # after the LO starts, while the tuner's reference follows the LO's arrival
 STEP_SETTLE_PERIODS = 5     # after a code step
+RESUME_SETTLE_PERIODS = 7   # after the code step that starts a run from a saved state
 STEPS_PER_PERIOD = 64       # largest transient step
 
 # PROBES
@@ -90,10 +91,19 @@ class Segment:
 
 
 @dataclass
+class Start:
+    """A settled state to start a run from: every node's voltage at a whole LO period, and the codes it was written at."""
+    state: Path
+    codes: dict
+
+
+@dataclass
 class Run:
     frequency: float
     segments: list
     name: str
+    amplitude: float = LO_AMPLITUDE   # V open-circuit per pin
+    start: Start = None
     stop: float = field(init=False)
 
     def __post_init__(self):
@@ -124,14 +134,20 @@ def sources(run, vdd):
     # with the gate-bias time constants.
     ramp = LO_RAMP_PERIODS / run.frequency
     envelope = f"(time < {ramp:.6g} ? 0.5 - 0.5 * cos(pi * time / {ramp:.6g}) : 1)"
+    if run.start:
+        envelope = "1"
     for pin, phase in (("loip", 0), ("loin", 180), ("loqp", -90), ("loqn", 90)):
         wave = f"cos(2 * pi * {run.frequency:.9g} * time + {phase} * pi / 180)"
-        lines.append(f"B{pin} {pin}_open 0 V = {vdd / 2:g} + {LO_AMPLITUDE:g} * {envelope} * {wave}")
+        lines.append(f"B{pin} {pin}_open 0 V = {vdd / 2:g} + {run.amplitude:g} * {envelope} * {wave}")
         lines.append(f"R{pin} {pin}_open {pin} {LO_SOURCE_OHMS}")
 
     # Code pins with real edges
+    # A run from a saved state steps from that state's code just after it starts.
     starts = [0.0] + [segment.end for segment in run.segments[:-1]]
     levels = [code_pins(segment.codes) for segment in run.segments]
+    if run.start:
+        starts = [0.0, CODE_EDGE] + starts[1:]
+        levels = [code_pins(run.start.codes)] + levels
     for pin in levels[0]:
         points = [f"0 {levels[0][pin] * vdd:g}"]
         for start, before, after in zip(starts[1:], levels, levels[1:]):
@@ -163,13 +179,20 @@ def preamble(title, corner):
 def text(run, corner, table):
     period = 1.0 / run.frequency
     lines = [*preamble(run.name, corner), *sources(run, corner.vdd)]
+    if run.start:
+        lines.append(f'.include "{run.start.state}"')
     lines += [".options method=gear reltol=1e-4",
-              f".tran {period / STEPS_PER_PERIOD:.4g} {run.stop + period / STEPS_PER_PERIOD:.9g} 0 {period / STEPS_PER_PERIOD:.4g}",
+              f".tran {period / STEPS_PER_PERIOD:.4g} {run.stop:.9g} 0 {period / STEPS_PER_PERIOD:.4g}",
               ".save " + " ".join(f"v({node})" for node in SAVED) + " i(vdd)",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrnodev {state_file(run).name}"]
     lines += [f"let {name} = {expression}" for name, expression in PROBES]
     lines += [f"wrdata {table} " + " ".join(name for name, _ in PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def state_file(run):
+    """Where a run leaves every node's voltage at its last point, which is a whole LO period."""
+    return Path(f"{run.name}.ic")
 
 
 def ngspice(folder, name, deck):

@@ -171,7 +171,7 @@ def main():
         say("sim_seconds_per_transient", trim.seconds / trim.transients)
 
         found = groups(corner.netlist)
-        run = Run(TRIM_FREQUENCY, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], "review_probe")
+        run = Run(TRIM_FREQUENCY, [Segment(codes, deck.RESUME_SETTLE_PERIODS)], "review_probe", start=trim.start)
         table_path = corner.folder / "review_probe.txt"
         text = deck.ngspice(corner.folder, "review_probe", probe_deck(run, corner, table_path.name, found))
         table = spectrum.read_table(table_path, [column(member, quantity) for member, quantity in probed(found)])

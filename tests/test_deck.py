@@ -31,3 +31,27 @@ def test_drift_is_zero_on_a_settled_record_and_seen_on_a_moving_one():
     for amplitude, expected in ((steady, 0.0), (growing, 0.05 * deck.PERIODS / 2 / periods)):
         table = {"time": time, "sum_i": amplitude, "sum_q": amplitude}
         assert abs(deck.drift(run, table) - expected) < 1e-4
+
+
+def test_a_resumed_run_steps_from_the_saved_code_at_full_lo():
+    saved = deck.Start("/tmp/basis.ic", {("i", "q"): 32})
+    run = deck.Run(813.5e6, [deck.Segment({("i", "i"): -33}, deck.RESUME_SETTLE_PERIODS)], "verify", start=saved)
+    lines = deck.sources(run, 1.2)
+    edge = deck.CODE_EDGE
+    assert next(line for line in lines if line.startswith("Vcii5 ")) == f"Vcii5 cii5 0 PWL(0 0 {edge:.6g} 0 {2 * edge:.6g} 1.2)"
+    assert next(line for line in lines if line.startswith("Vcii6 ")) == f"Vcii6 cii6 0 PWL(0 0 {edge:.6g} 0 {2 * edge:.6g} 1.2)"
+    assert next(line for line in lines if line.startswith("Vciq5 ")) == f"Vciq5 ciq5 0 PWL(0 1.2 {edge:.6g} 1.2 {2 * edge:.6g} 0)"
+    assert next(line for line in lines if line.startswith("Vcii4 ")) == "Vcii4 cii4 0 PWL(0 0)"
+    assert all(" * 1 * cos(" in line for line in lines if line.startswith("Blo"))
+
+
+def test_every_run_ends_on_a_whole_period_and_leaves_its_state():
+    period = 1 / 813.5e6
+    corner = deck.Corner("* header\n", "cells.spice", ".", 1.2, 27)
+    for start in (None, deck.Start("/tmp/basis.ic", {})):
+        run = deck.Run(813.5e6, [deck.Segment({}, 5)], "resumed", start=start)
+        text = deck.text(run, corner, "resumed.txt")
+        stop = float(next(line for line in text.splitlines() if line.startswith(".tran ")).split()[2])
+        assert abs(stop / period - (5 + deck.PERIODS)) < 1e-6
+        assert "wrnodev resumed.ic" in text
+        assert ('.include "/tmp/basis.ic"' in text) == (start is not None)
