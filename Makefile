@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv typ corners mc startup review crossings layout drc lvs pex test unit signoff cases clean
+.PHONY: all venv typ corners mc startup review model-check crossings phase-noise layout drc lvs pex test unit signoff cases datasheet clean
 
 all: typ
 
@@ -34,9 +34,21 @@ review: venv layout
 	signoff sim signoff/tripler.toml review --corner tt,ss_cold --out build/review/cold
 	signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --out build/review/hot
 
+# Model fitted from block runs and compared with the transistors at every corner
+model-check: venv layout
+	signoff sim signoff/tripler.toml model
+
 # Range crossings outside CI, recorded in doc/crossings.md
 crossings: venv layout
 	$(PYTHON) -m lotrim.crossings
+
+# Added phase-noise estimate outside CI, recorded in doc/phase-noise.md and doc/phase-noise.csv.
+# The record is written even when a corner fails, and the target then fails.
+phase-noise: venv layout
+	@status=0; \
+	signoff sim benches/phase_noise.toml phase_noise -j 2 --out build/phase_noise || status=1; \
+	$(PYTHON) -m lotrim.phase_noise record build/phase_noise || status=1; \
+	exit $$status
 
 # LAYOUT
 # Writes build/layout/core_path.gds and doc/core_path.png.
@@ -76,6 +88,16 @@ signoff: venv layout
 	  echo "== signoff run -j 1 $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== pending items"; cat signoff/pending; exit $$status
+
+# DATASHEET
+# doc/datasheet.md and its plots, from the configuration folders of the last sign-off run
+SIGNOFF_OUT ?= build/signoff
+
+datasheet: venv
+	@for config in $(basename $(notdir $(CONFIGS))); do \
+	  test -f $(SIGNOFF_OUT)/$$config/report.json || { echo "$(SIGNOFF_OUT)/$$config holds no sign-off run: run make signoff first"; exit 1; }; \
+	done
+	$(PYTHON) -m lotrim.datasheet --signoff $(SIGNOFF_OUT)
 
 # GENERATED TEST CASES
 cases: venv

@@ -219,3 +219,10 @@ The clean-clone run of .ci/run took 72 minutes, against the 30 that the work aim
 - Fix: runs whose model cards draw no mismatch simulate a copy of signoff's netlist in which the fingers that join the same four nets with the same width, length and junctions are one instance with m (lotrim.fingers); the kit's model scales every current and charge by m. On the extracted core at tt the tripler bench gives the same figures to every printed digit (HRR1 30.1678 dB, gain 0.297975 dB, power 13.4524 mW, as in the clean-clone run) and the held point at ss, -40 C, 1.08 V the same 20.8199 dB, in 4.5 minutes against 57 (`signoff sim signoff/tripler.toml tripler --corner tt` and `... held --corner ss_cold --at temp=-40 --at vdd=1.08`).
 - Outcome: the clean-clone run of .ci/run took 38.7 minutes with the change, and 36.2 minutes once the tripler's configuration ran ten jobs at once (224 CPU-minutes). The ten mismatch samples, which simulate every finger, take 14 to 18 minutes each under that load and 57% of the job time. The half hour is not reached; the run's figures are the same as before to every printed digit, and so are the ten samples (0.32 to 2.49 deg).
 - Not taken: combining in mismatch samples too. The kit's model draws once for an instance with m, so combined fingers share their width and length draws where Magic's fingers draw apart. With that netlist the ten samples gave 0.43 to 4.81 deg of phase error (sample 9 the worst; with the width and length draws set to zero it gives 1.6 deg), against 0.32 to 2.49 deg with the fingers apart. The mismatch samples keep signoff's netlist as it is; a device whose fingers vary together, as one schematic device's length does in the kit's model, would take the phase error over its limit in that sample.
+
+## Model's own fundamental tied to the differential 2fo
+
+The first cut of the Verilog-A model trimmed its two paths apart at tt: -32 and 8 on path I but -25 and 1 on path Q, where the paths are the same circuit. Its phase error was 6.0 deg against 1.8 deg on the transistors at that code (`signoff sim signoff/tripler.toml model --corner tt`, extracted core).
+
+- Cause: the output stage makes a fundamental of its own, about 23 dB under its 3fo, which the model's trim cancels with an offset at the summing node. The model took that term as a beat of 3fo with the differential 2fo at the summing node. That 2fo is small and differs between the paths by 3 to 7 dB, while the stage's own fundamental comes mainly from 3fo with the doubler's common-mode 2fo, which the stage's block run did not apply.
+- Fix: the model bench also writes the summing nodes' common mode, the stage's block run drives its common-mode 2fo and 4fo beside the differential waveform, and the model's made term is per volt of common-mode 2fo at the angle of S3 conj(S2 common). Both paths then trim alike (-32 and 8, -33 and -9 at tt), and the model's gain is within 0.052 dB of the transistors at every corner (`signoff sim signoff/tripler.toml model`, model against extracted core).
