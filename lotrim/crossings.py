@@ -1,9 +1,10 @@
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from . import records
 
 CONFIG = "benches/crossings.toml"
 BENCHES = ["tripler", "review", "startup"]
@@ -45,11 +46,7 @@ def printed(folder, bench):
     for run in sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir()):
         found = {}
         for log in ("command.log", "run.log", "post.log"):
-            if (run / log).exists():
-                for line in (run / log).read_text(errors="replace").splitlines():
-                    match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-                    if match:
-                        found[match.group(1)] = match.group(2)
+            found.update(records.printed(run / log))
         runs[run.name] = found
     return runs
 
