@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv typ corners mc startup review model-check crossings phase-noise layout drc lvs pex test unit signoff cases datasheet clean
+.PHONY: all venv typ corners mc startup review model-check sweep-pin crossings phase-noise layout drc lvs pex test unit signoff cases datasheet clean
 
 all: typ
 
@@ -37,6 +37,14 @@ review: venv layout
 # Model fitted from block runs and compared with the transistors at every corner
 model-check: venv layout
 	signoff sim signoff/tripler.toml model
+
+# LO-level sweep on the model outside CI, recorded in doc/sweep-pin.md, .csv and .png.
+# The record is written even when a corner fails, and the target then fails.
+sweep-pin: venv layout
+	@status=0; \
+	signoff sim benches/sweep_pin.toml sweep_pin -j 3 --out build/sweep_pin || status=1; \
+	$(PYTHON) -m lotrim.sweep record build/sweep_pin || status=1; \
+	exit $$status
 
 # Range crossings outside CI, recorded in doc/crossings.md
 crossings: venv layout
