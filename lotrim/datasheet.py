@@ -13,7 +13,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import deck, figures, spectrum
+from . import deck, figures, records, spectrum
 from .bench import BAND, TRIM_FREQUENCY
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,14 +185,11 @@ def printed(run_folder):
     found = {}
     for log in ("command.log", "run.log", "post.log"):
         path = run_folder / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-                if match:
-                    try:
-                        found[match[1]] = float(match[2])
-                    except ValueError:
-                        raise DatasheetError(f"{path}: unparsed figure {line.strip()!r}") from None
+        for name, text in records.printed(path).items():
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: unparsed figure {name} = {text}") from None
     return found
 
 
@@ -329,8 +326,13 @@ def read_record(path, columns):
 # FORMATTING
 
 def number(value, unit):
+    """A figure at its unit's decimals, or at two significant digits where those decimals would round it to zero or one digit."""
     digits = DIGITS.get(unit)
-    return f"{value:.{digits}f}" if digits is not None else f"{value:.4g}"
+    if digits is None:
+        return f"{value:.4g}"
+    if 0 < abs(value) < 10 ** -digits:
+        return f"{value:.2g}"
+    return f"{value:.{digits}f}"
 
 
 def spread(values, unit):
@@ -540,10 +542,43 @@ def noise_section(record):
     ])
 
 
+def held_levels(rows, limit, trimmed=0.0):
+    """{corner: (lowest, highest) dBm} of the unbroken run of levels about the trim level whose HRR1
+    meets the limit, or None for a corner that misses it at the trim level itself."""
+    found = {}
+    for corner in dict.fromkeys(entry["corner"] for entry in rows):
+        levels = {entry["pin_dbm"]: entry["hrr1_db"] for entry in rows if entry["corner"] == corner}
+        if levels.get(trimmed, -math.inf) < limit:
+            found[corner] = None
+            continue
+        ordered = sorted(levels)
+        index = ordered.index(trimmed)
+        low = high = index
+        while low > 0 and levels[ordered[low - 1]] >= limit:
+            low -= 1
+        while high < len(ordered) - 1 and levels[ordered[high + 1]] >= limit:
+            high += 1
+        found[corner] = (ordered[low], ordered[high])
+    return found
+
+
+def signed(level):
+    return f"{level:+g}" if level else "0"
+
+
+def held_levels_text(record, limit):
+    generated, rows = record
+    lines = ["| Corner | LO levels with HRR1 >= " + f"{limit:g} dB, code held from 0 dBm |", "|---|---|"]
+    for corner, span in held_levels(rows, limit).items():
+        lines.append(f"| {corner} | " + (f"{signed(span[0])} to {signed(span[1])} dBm" if span else "none: missed at 0 dBm") + " |")
+    return (f"With the code trimmed at 0 dBm and held, the model keeps the HRR1 limit only over these levels "
+            f"({made_by(generated, 'make sweep-pin')}, doc/sweep-pin.csv; model):\n\n" + "\n".join(lines))
+
+
 def trim_section():
     return "\n\n".join([
         "## Trim",
-        f"Each path is trimmed at {TRIM_FREQUENCY / 1e6:g} MHz at the corner of use, and the code is then held. We trim as follows:",
+        f"Each path is trimmed at {TRIM_FREQUENCY / 1e6:g} MHz at the corner of use, and the code is then held. The trim runs as follows:",
         "\n".join([
             "- One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis.",
             "- The fundamental phasors at the summing node give the feedthrough and the two tuner vectors, and a "
@@ -553,7 +588,11 @@ def trim_section():
             "- The code with the best HRR1 at the output is kept.",
         ]),
         f"The harmonics come from an FFT over {deck.PERIODS} whole LO periods after {deck.FIRST_SETTLE_PERIODS} "
-        f"periods of settling ({deck.STEP_SETTLE_PERIODS} after a code step).",
+        f"periods of settling ({deck.STEP_SETTLE_PERIODS} after a code step). Each run after a trim's first starts "
+        f"from the node voltages that the previous run left at a whole LO period, steps its code just after the start "
+        f"and settles {deck.RESUME_SETTLE_PERIODS} periods before its window.",
+        "A trimmed code holds HRR1 over a few dB of LO level only (input-level sweep above, model), so the trim "
+        "runs at the LO level of use.",
     ])
 
 
@@ -796,6 +835,7 @@ def build(signoff, out, judged=True, doc=ROOT / "doc", names=CONFIGS):
     else:
         sections.append(f"![Input-level sweep](datasheet-sweep-pin.png)\n\n*HRR1 and gain of the model against the LO "
                         f"level, per corner, with extrapolated points open. Run {plots['sweep']}.*")
+        sections.append(held_levels_text(sweep, main.rows["hrr1_trim"].min))
     sections += [noise_section(noise), trim_section(), layout_section(out, configurations.get("core_path")),
                  verdict_section(configurations.values(), judged)]
     path = out / "datasheet.md"

@@ -243,3 +243,20 @@ def test_model_table(tmp_path):
     text = datasheet.model_section(run)
     assert "| Model conversion gain against transistors, absolute difference (dB) | <= 1 | 0.2 | 0.5 | 0.8 | met |" in text
     assert "| Model HRR1, printed beside the model gain (dB) |  | 31.5 | 28.5 | 36.5 | printed (stretch) |" in text
+
+
+def test_small_figures_keep_two_significant_digits():
+    assert datasheet.number(0.052, "dB") == "0.052"
+    assert datasheet.number(0.0171, "dB") == "0.017"
+    assert datasheet.number(0.18, "dB") == "0.2"
+    assert datasheet.number(0.0, "dB") == "0.0"
+    assert datasheet.number(-3.5276, "dB") == "-3.5"
+    assert datasheet.number(0.0072, "deg") == "0.0072"
+
+
+def test_held_levels_are_the_unbroken_run_about_the_trim_level():
+    rows = [{"corner": "tt", "pin_dbm": float(dbm), "hrr1_db": hrr1}
+            for dbm, hrr1 in zip(range(-3, 4), [30.0, 20.0, 26.0, 40.0, 25.0, 24.0, 30.0])]
+    rows += [{"corner": "ss_cold", "pin_dbm": float(dbm), "hrr1_db": 20.0} for dbm in range(-1, 2)]
+    rows += [{"corner": "ff_hot", "pin_dbm": float(dbm), "hrr1_db": 30.0} for dbm in range(-1, 2)]
+    assert datasheet.held_levels(rows, 25.0) == {"tt": (-1.0, 1.0), "ss_cold": None, "ff_hot": (-1.0, 1.0)}
