@@ -391,7 +391,7 @@ Cases of the corner closure
    * - D11
      - The sign-off run takes 72 minutes, over the half hour aimed at: Magic extracts each finger as a device (1396 a path), and one held point ran 57 minutes.
      - moderate
-     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. The clean-clone run now takes 36.2 minutes, still over the half hour: the per-finger mismatch samples are 57% of its job time. The failure notes hold the figures.
+     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. Each run of a trim after its first resumes from the state that the previous one left. The clean-clone run takes 38.3 minutes with the model bench and its fault added, still over the half hour: the per-finger mismatch samples are over half of its job time. Three attempts and their figures are in the failure notes.
      - ``tests/test_fingers.py``; ``hrr1_trim``, ``gain`` and ``power`` figures at tt against the clean-clone run before the change
    * - D12
      - At ss with bcs passives and 1.08 V, a crossing of the specification's ranges, the doubler left saturation at -40 C and the gain missed -8 dB at 85 C (schematic, before the tuner-reference and output-stage changes).
@@ -402,7 +402,7 @@ Cases of the corner closure
 Figures after the redesign
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run (build/signoff/tripler), with the settled bench, the output-referred refinement and the five-stage output stage:
+Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run (build/signoff/tripler), with the settled bench, the output-referred refinement, the five-stage output stage and runs resumed from the saved state:
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +424,9 @@ Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the c
      - -34, -1, 1, -34
    * - HRR1 after trim, worst of band (dB)
      - 30.2
-     - 29.0
+     - 37.3
      - 37.1
-     - 30.4
+     - 30.0
    * - gain, worst of band (dB)
      - 0.3
      - -3.5
@@ -434,7 +434,7 @@ Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the c
      - -6.1
    * - HRR2 (dB)
      - 28.0
-     - 24.0
+     - 23.9
      - 35.4
      - 19.2
    * - power (mW)
@@ -462,14 +462,14 @@ Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the 
      - 20.8 (34.4)
      - 13.1 (34.5)
      - 25.5 (30.5)
-     - 25.5 (30.8)
+     - 25.7 (30.8)
    * - ff (trim 30.1 LSB)
      - 29.2 (31.6)
      - 16.5 (31.7)
      - 26.4 (28.9)
      - 26.5 (29.2)
 
-The ten mismatch samples at tt give 0.32 to 2.49 deg of phase error and 31.8 to 42.3 dB of HRR1 after trim. The added devices change every sample's random draws, so the samples are not the same as in the runs of the failure notes.
+The ten mismatch samples at tt give 0.007 to 2.56 deg of phase error and 31.7 to 42.8 dB of HRR1 after trim. The added devices change every sample's random draws, so the samples are not the same as in the runs of the failure notes.
 
 Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV):
 
@@ -484,52 +484,52 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - ff, -40 C
      - ff, 85 C
    * - doubler pair
-     - 65
-     - 91
-     - 63
+     - 61
      - 88
-     - 69
-     - 92
-   * - switching pair
-     - 202
+     - 57
      - 84
-     - 246
-     - 131
-     - 165
-     - 47
+     - 66
+     - 89
+   * - switching pair
+     - 208
+     - 89
+     - 253
+     - 138
+     - 169
+     - 52
    * - fold sources
      - 50
-     - 54
+     - 53
      - 34
      - 34
      - 66
      - 70
    * - common-gate pair
-     - 161
-     - 150
-     - 171
-     - 155
+     - 162
+     - 151
+     - 172
+     - 156
      - 147
-     - 136
+     - 137
    * - tuner pairs
-     - 305
-     - 218
-     - 355
-     - 272
-     - 255
-     - 170
+     - 311
+     - 224
+     - 364
+     - 280
+     - 259
+     - 174
    * - tuner tails
-     - 71
-     - 72
-     - 65
-     - 66
-     - 80
-     - 77
+     - 68
+     - 69
+     - 60
+     - 62
+     - 78
+     - 75
    * - gain-stage tails
      - 10
      - -28
-     - 27
-     - -21
+     - 26
+     - -20
      - -8
      - -38
    * - output tail
@@ -542,4 +542,47 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
 
 The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails read -155 mV at ff, -40 C until the bench judged the legs that the code selects: the unselected legs' tails sit at VSS and carry 0.03 to 0.7 uA a finger on average there, under a tenth of a selected leg's, which the bench had counted by their peak (failure notes, Review bench judged an unselected leg). Why an open select switch passes that much at ff, -40 C has not been run down.
 
-Since the fingers of each device are combined in runs without mismatch, the clean-clone run of .ci/run gives the same figures as before at every corner and held point, and the same ten mismatch samples, since those still simulate every finger. At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml) the doubler keeps 18.0 mV at -40 C and 43.6 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.5 dB.
+Every figure of this section comes from the clean-clone run in which each run of a trim after its first resumes from the state that the previous one left. Against the run before that change the solve is the same; a refinement that lands one LSB apart picks another code at ss_cold (HRR1 37.3 dB against 29.0 dB), the headroom figures move by up to 7 mV, and the ten mismatch samples give 0.007 to 2.56 deg of phase error against 0.32 to 2.49 deg. At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml) the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB.
+
+Cases of the model and the views
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The model's first cut trimmed its two paths apart at tt (-32 and 8 against -25 and 1), with 6.0 deg of phase error, because it took the output stage's own fundamental from the differential 2fo.
+     - severe
+     - The stage's block run drives the summing node's common-mode 2fo and 4fo too, and the made fundamental is per volt of common-mode 2fo (failure notes, Model's own fundamental tied to the differential 2fo).
+     - ``model_gain`` row; ``model_hrr1_trim`` row
+   * - V2
+     - A dead output on both the model and the transistors gives the same failing gain, so a gain difference of zero would pass the model row.
+     - severe
+     - A dead path on either side gives a failing gain error of 100 dB.
+     - ``tests/test_model.py``
+   * - V3
+     - The output stage's tail reference resistor written 286 um long for 28.6 um starves every tail of the stage, and its gain from the summing node collapses, which a model figure must show.
+     - severe
+     - Planted as a patch of circuit/out_stage.sp. The model is fitted from that stage, and its own trim then fails the row.
+     - ``model_hrr1_trim`` row, fault of signoff/tripler.toml
+   * - V4
+     - The model's own code is 4 to 9 LSB off the transistors' on the second axis, so the transistors at the model's code give only 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot (clean-clone run, extracted core).
+     - moderate
+     - None yet. The gain agrees within 0.052 dB at every corner, and the model serves the level sweep, not the trim of the product, which runs on the transistors. The tuner's vectors are fitted from +32 steps while the codes sit near -32, and the stage's fit is small-signal about the trimmed drive.
+     - ``model.transistor_hrr1_db``, printed by the model bench
+   * - V5
+     - In the phase-noise decks the frozen LO did not reach the gates, which the LO reaches only through coupling capacitors, so .noise saw a tripler at rest.
+     - severe
+     - Every net is held at its transient voltage through 1 H to a source, so the operating point is the transient's instant while the inductors stay open at 3fo.
+     - ``tests/test_phase_noise.py``; doc/phase-noise.md
+   * - V6
+     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 2 dB below that level at every corner, and 2, 1 and 4 dB above it at tt, ss_cold and ff_hot.
+     - moderate
+     - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws.
+     - doc/sweep-pin.md (make sweep-pin), model

@@ -26,22 +26,24 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
 
 ## Results
 
-Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler). Runs without mismatch simulate the extraction with each device's identical parallel fingers written once with m, which is the same circuit (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time; the mismatch samples simulate every finger, since the kit's model draws once for an instance with m. The same benches run one at a time with `make corners`, `make mc`, `make startup` and `make review`. None comes from the model, which is not built yet.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler), except the model's rows, which compare the Verilog-A model with those transistors. The datasheet (doc/datasheet.md, written by `make datasheet` from that run) holds the same figures with their plots, the mismatch set, the input-level sweep and the phase-noise estimate. Runs without mismatch simulate the extraction with each device's identical parallel fingers written once with m, which is the same circuit (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time; the mismatch samples simulate every finger, since the kit's model draws once for an instance with m.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| H3 over every other tone after trim (dB) | >= 0 | 28.0 | 24.0 | 24.3 | met |
-| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 30.2 | 29.0 | 37.1 | met |
-| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 15.5 to 26.2 | 13.1 to 25.5 | 16.5 to 29.2 | unmet at ss, 85 C, 1.08 V, pending |
+| H3 over every other tone after trim (dB) | >= 0 | 28.0 | 23.9 | 24.3 | met |
+| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 30.2 | 37.3 | 37.1 | met |
+| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 15.5 to 26.2 | 13.1 to 25.7 | 16.5 to 29.1 | unmet at ss, 85 C, 1.08 V, pending |
 | Conversion gain (dB) | >= -8 | 0.3 | -3.5 | 1.7 | met |
-| Output phase error (deg) | <= 3 | 0.48 (2.49 worst of ten mismatch samples) | 0.13 | 0.07 | met |
+| Output phase error (deg) | <= 3 | 0.57 (2.56 worst of ten mismatch samples) | 0.18 | 0.09 | met |
 | Bias start-up at -40 and 85 C (ns) | <= 200 | 31.9 to 33.1 | 34.1 to 34.7 | 30.6 to 30.7 | met |
-| Power at tt (mW) | <= 14 | 13.45 | | | met |
-| HRR2 (dB), printed | | 28.0 | 24.0 | 35.4 | |
+| Power at tt (mW) | <= 14 | 13.46 | | | met |
+| HRR2 (dB), printed | | 28.0 | 23.9 | 35.4 | |
 | HRR1 at tt, stretch (dB) | >= 35 | 30.2 | | | missed |
-| Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.041 | 0.043 | 0.033 | met |
+| Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.042 | 0.051 | 0.033 | met |
+| Model gain against the transistors, absolute difference (dB) | <= 1 | 0.052 | 0.052 | 0.017 | met |
+| Model HRR1 after the model's own trim (dB), printed | | 39.4 | 37.9 | 35.8 | |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), and two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.11 dB and 30.4 dB, both met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 18.0 mV at -40 C and 43.6 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.5 dB (extracted core).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
 
 ## Layout
 
@@ -78,6 +80,10 @@ Codes are static CMOS levels. Bit 6 is the sign (1 is negative) and bits 5..0 th
 
 The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code: the first nulls the summing node, and the second nulls the output, with the output stage's gain at fo and the fundamental that the stage makes itself from 2fo and 3fo taken from the two latest runs. The code with the best HRR1 at the output is kept. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 5 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 7 periods before its window. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record.
 
+## Model
+
+model/tripler.va is a Verilog-A model of the whole tripler with the same pins, compiled with OpenVAF. Per path, the summing node carries the core's feedthrough and 3fo plus the code-weighted tuner vectors at fo and 3fo, and the output stage's complex gains at fo, 2fo and 3fo, its compression and the fundamental that it makes from 3fo and the common-mode 2fo carry them into 100 fF per side. The LO's phase comes from the quadrature inputs, and the harmonics from its cosine and sine by the multiple-angle identities, since OpenVAF runs continuous time only. The model bench (`make model-check`, lotrim/model.py) fits every parameter from block runs of the extracted core at the corner, at -6, 0 and +6 dBm, trims the model with the project's solver, and runs the transistors at the model's code. Its gain agrees with the transistors' within 0.052 dB at every corner. The transistors at the model's code give only 16.2 to 22.1 dB of HRR1, since the model's second-axis code sits 4 to 9 LSB off theirs (design review, Cases of the model and the views), so the model serves records over LO level and not the product's trim, which runs on the transistors.
+
 ## Using it
 
 Two commands are needed on a fresh machine:
@@ -85,10 +91,6 @@ Two commands are needed on a fresh machine:
 - `make typ` runs the whole tripler at typical and prints HRR1, HRR2, gain and phase error.
 - `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out and writes doc/crossings.md. Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
+`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make model-check` runs the model bench at every corner and prints the model's gain error and HRR1. Four targets write records outside CI, failures included: `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out (doc/crossings.md); `make sweep-pin` runs the model from -10 to +6 dBm of LO with the code trimmed at 0 dBm (doc/sweep-pin.md); `make phase-noise` estimates the added phase noise from .noise with the LO frozen at instants of its cycle (doc/phase-noise.md); and `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` run (SIGNOFF_OUT names another run folder). Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.
-
-## Not built yet
-
-The Verilog-A model with `make model-check` and `make sweep-pin`, the datasheet, the phase-noise estimate and the planted model fault are not built yet. They are listed in signoff/pending with the rows that still miss their limits.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, OpenVAF (for the model), GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.

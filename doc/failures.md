@@ -226,3 +226,12 @@ The first cut of the Verilog-A model trimmed its two paths apart at tt: -32 and 
 
 - Cause: the output stage makes a fundamental of its own, about 23 dB under its 3fo, which the model's trim cancels with an offset at the summing node. The model took that term as a beat of 3fo with the differential 2fo at the summing node. That 2fo is small and differs between the paths by 3 to 7 dB, while the stage's own fundamental comes mainly from 3fo with the doubler's common-mode 2fo, which the stage's block run did not apply.
 - Fix: the model bench also writes the summing nodes' common mode, the stage's block run drives its common-mode 2fo and 4fo beside the differential waveform, and the model's made term is per volt of common-mode 2fo at the angle of S3 conj(S2 common). Both paths then trim alike (-32 and 8, -33 and -9 at tt), and the model's gain is within 0.052 dB of the transistors at every corner (`signoff sim signoff/tripler.toml model`, model against extracted core).
+
+## Sign-off run over its half hour (attempts 2 and 3)
+
+After finger combining (Sign-off run over its half hour), the clean-clone run of .ci/run took 36.2 minutes. It is bound by CPU: 8 cores stay busy for most of the run, and the ten mismatch samples of the tripler's configuration, which simulate every finger, are over half of its job time.
+
+- Tried first: reltol 1e-3 in place of 1e-4. The runs took about half the time, but the phase error of mismatch sample 1 went from 1.37 to 2.90 deg and that of sample 2 from 0.65 to 1.89 deg, so the tolerance is part of the measurement. Not kept.
+- Attempt 2: every run of a trim after its first starts from the node voltages that the previous run left at a whole LO period (ngspice's wrnodev, read back as .ic), steps its code just after the start and settles 7 periods before its window, where a run from rest settles 12. With 5 periods the settling row read 0.084 LSB, since the charge that a code step injects dies with a time constant of about 2 periods; with 7 it reads 0.033 to 0.051 LSB. A verify or refinement run takes 11 periods in place of 16. On the extracted core the tripler bench gives HRR1 30.2, 37.3 and 37.1 dB and phase error 0.57, 0.18 and 0.09 deg at tt, ss_cold and ff_hot, against 30.2, 29.0 and 37.1 dB and 0.48, 0.13 and 0.07 deg from rest: the solve is the same, and a refinement that lands one LSB apart picks another code at ss_cold. The ten mismatch samples give 0.007 to 2.56 deg (sample 8 the worst) against 0.32 to 2.49 deg; the phase error of a sample moves by up to a degree with a one-LSB change of the second-axis code, through the tuner's own 3fo.
+- Attempt 3: ngspice's KLU solver (`.options klu`) in place of Sparse 1.3. The verify run of mismatch sample 9, every finger, took 104.6 s against 109.8 s, 5% less: the time goes into the PSP evaluations of the 2885 device lines, not into the matrix. Not kept.
+- Outcome: the clean-clone run of .ci/run took 38.3 minutes with the resumed runs, the model bench (three corners, 4.5 to 6 CPU-minutes each) and its planted fault (3.8 minutes) added, 282 CPU-minutes in all. The mismatch samples took 16 to 20 minutes each under the load of ten jobs. The half hour is not reached. The remaining ways each change what is measured: a looser tolerance or fewer time points per period move the phase error, and combined fingers in the mismatch samples draw their mismatch once per device instead of once per finger.
