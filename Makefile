@@ -100,12 +100,13 @@ signoff: venv layout
 # DATASHEET
 # doc/datasheet.md and its plots, from the configuration folders of the last sign-off run
 SIGNOFF_OUT ?= build/signoff
+SIGNOFF_ABOUT ?= the last make signoff
 
 datasheet: venv
 	@for config in $(basename $(notdir $(CONFIGS))); do \
 	  test -f $(SIGNOFF_OUT)/$$config/report.json || { echo "$(SIGNOFF_OUT)/$$config holds no sign-off run: run make signoff first"; exit 1; }; \
 	done
-	$(PYTHON) -m lotrim.datasheet --signoff $(SIGNOFF_OUT)
+	$(PYTHON) -m lotrim.datasheet --signoff $(SIGNOFF_OUT) --about "$(SIGNOFF_ABOUT)"
 
 # GENERATED TEST CASES
 cases: venv

@@ -391,7 +391,7 @@ Cases of the corner closure
    * - D11
      - The sign-off run takes 72 minutes, over the half hour aimed at: Magic extracts each finger as a device (1396 a path), and one held point ran 57 minutes.
      - moderate
-     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. Each run of a trim after its first resumes from the state that the previous one left. The clean-clone run takes 38.3 minutes with the model bench and its fault added, still over the half hour: the per-finger mismatch samples are over half of its job time. Three attempts and their figures are in the failure notes.
+     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. Each run of a trim after its first resumes from the state that the previous one left. Two clean-clone runs with the model bench and its fault added took 38.3 and 31.9 minutes, still over the half hour: the per-finger mismatch samples are over half of its job time. Three attempts and their figures are in the failure notes.
      - ``tests/test_fingers.py``; ``hrr1_trim``, ``gain`` and ``power`` figures at tt against the clean-clone run before the change
    * - D12
      - At ss with bcs passives and 1.08 V, a crossing of the specification's ranges, the doubler left saturation at -40 C and the gain missed -8 dB at 85 C (schematic, before the tuner-reference and output-stage changes).

@@ -16,7 +16,7 @@ from .bench import PATHS, TRIM_FREQUENCY, say
 from .deck import Run, Segment
 
 LEVELS_DBM = range(-10, 7)     # LO available power per axis, 1 dB steps
-TRIM_DBM = 0                   # the code is trimmed here and held over the sweep
+TRIM_DBM = 0                   # the bench LO level at which the model trims itself; printed with the sweep
 FIGURES = ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COMMAND = "make sweep-pin"

@@ -260,3 +260,11 @@ def test_held_levels_are_the_unbroken_run_about_the_trim_level():
     rows += [{"corner": "ss_cold", "pin_dbm": float(dbm), "hrr1_db": 20.0} for dbm in range(-1, 2)]
     rows += [{"corner": "ff_hot", "pin_dbm": float(dbm), "hrr1_db": 30.0} for dbm in range(-1, 2)]
     assert datasheet.held_levels(rows, 25.0) == {"tt": (-1.0, 1.0), "ss_cold": None, "ff_hot": (-1.0, 1.0)}
+
+
+def test_first_line_names_the_run(tmp_path):
+    signoff = copied(tmp_path, every_row=True)
+    write_trimmed_transient(signoff / "tripler" / "spec" / "tripler" / "tt", 30.75, 33.0)
+    text = datasheet.build(signoff, tmp_path / "out", doc=tmp_path / "doc", names=["tripler"],
+                           about="the clean-clone run of .ci/run").read_text()
+    assert text.splitlines()[0].endswith("(the clean-clone run of .ci/run). Do not edit by hand.")

@@ -91,6 +91,6 @@ Two commands are needed on a fresh machine:
 - `make typ` runs the whole tripler at typical and prints HRR1, HRR2, gain and phase error.
 - `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make model-check` runs the model bench at every corner and prints the model's gain error and HRR1. Four targets write records outside CI, failures included: `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out (doc/crossings.md); `make sweep-pin` runs the model from -10 to +6 dBm of LO with the code trimmed at 0 dBm (doc/sweep-pin.md); `make phase-noise` estimates the added phase noise from .noise with the LO frozen at instants of its cycle (doc/phase-noise.md); and `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` run (SIGNOFF_OUT names another run folder). Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
+`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make model-check` runs the model bench at every corner and prints the model's gain error and HRR1. Four targets write records outside CI, failures included: `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out (doc/crossings.md); `make sweep-pin` runs the model from -10 to +6 dBm of LO with the code trimmed at 0 dBm (doc/sweep-pin.md); `make phase-noise` estimates the added phase noise from .noise with the LO frozen at instants of its cycle (doc/phase-noise.md); and `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` run (SIGNOFF_OUT names another run folder, and SIGNOFF_ABOUT says on its first line which run that is). Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, OpenVAF (for the model), GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.

@@ -234,4 +234,4 @@ After finger combining (Sign-off run over its half hour), the clean-clone run of
 - Tried first: reltol 1e-3 in place of 1e-4. The runs took about half the time, but the phase error of mismatch sample 1 went from 1.37 to 2.90 deg and that of sample 2 from 0.65 to 1.89 deg, so the tolerance is part of the measurement. Not kept.
 - Attempt 2: every run of a trim after its first starts from the node voltages that the previous run left at a whole LO period (ngspice's wrnodev, read back as .ic), steps its code just after the start and settles 7 periods before its window, where a run from rest settles 12. With 5 periods the settling row read 0.084 LSB, since the charge that a code step injects dies with a time constant of about 2 periods; with 7 it reads 0.033 to 0.051 LSB. A verify or refinement run takes 11 periods in place of 16. On the extracted core the tripler bench gives HRR1 30.2, 37.3 and 37.1 dB and phase error 0.57, 0.18 and 0.09 deg at tt, ss_cold and ff_hot, against 30.2, 29.0 and 37.1 dB and 0.48, 0.13 and 0.07 deg from rest: the solve is the same, and a refinement that lands one LSB apart picks another code at ss_cold. The ten mismatch samples give 0.007 to 2.56 deg (sample 8 the worst) against 0.32 to 2.49 deg; the phase error of a sample moves by up to a degree with a one-LSB change of the second-axis code, through the tuner's own 3fo.
 - Attempt 3: ngspice's KLU solver (`.options klu`) in place of Sparse 1.3. The verify run of mismatch sample 9, every finger, took 104.6 s against 109.8 s, 5% less: the time goes into the PSP evaluations of the 2885 device lines, not into the matrix. Not kept.
-- Outcome: the clean-clone run of .ci/run took 38.3 minutes with the resumed runs, the model bench (three corners, 4.5 to 6 CPU-minutes each) and its planted fault (3.8 minutes) added, 282 CPU-minutes in all. The mismatch samples took 16 to 20 minutes each under the load of ten jobs. The half hour is not reached. The remaining ways each change what is measured: a looser tolerance or fewer time points per period move the phase error, and combined fingers in the mismatch samples draw their mismatch once per device instead of once per finger.
+- Outcome: with the resumed runs, the model bench (three corners) and its planted fault added, two clean-clone runs of .ci/run of the same circuits and benches took 38.3 minutes (282 CPU-minutes) and 31.9 minutes (238 CPU-minutes), with the same figures to every printed digit; each job took about a fifth less CPU time in the second. There the mismatch samples took 13 to 16 minutes each under the load of ten jobs, the model bench 3.1 to 4.2 CPU-minutes a corner and its fault 2.6 minutes. The half hour is not reached. The remaining ways each change what is measured: a looser tolerance or fewer time points per period move the phase error, and combined fingers in the mismatch samples draw their mismatch once per device instead of once per finger.
