@@ -708,11 +708,16 @@ def plot_band(configuration, path):
             raise DatasheetError(f"{configuration.folder / 'spec' / 'tripler' / value.point.folder}: the run printed no "
                                  f"{', '.join(key for key in keys if key not in found)}")
         axes.plot(megahertz, [found[key] for key in keys], marker="o", label=value.point.label())
-    row = configuration.rows["hrr1_trim"]
+    return finish_hrr1_plot(configuration, configuration.rows["hrr1_trim"], figure, axes, path, "LO frequency (MHz)",
+                            "HRR1 (dB)", "HRR1 across the band, code trimmed at each corner")
+
+
+def finish_hrr1_plot(configuration, row, figure, axes, path, xlabel, ylabel, title):
+    """The limit line, labels and caption of an HRR1 plot of a sign-off row, saved to path."""
     axes.axhline(row.min, color="k", linestyle=":", label=f"limit {row.min:g} dB")
-    axes.set_xlabel("LO frequency (MHz)")
-    axes.set_ylabel("HRR1 (dB)")
-    axes.set_title("HRR1 across the band, code trimmed at each corner")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     caption = f"{run_name(configuration)}; {configuration.source(row)}"
@@ -738,15 +743,8 @@ def plot_held(configuration, path):
         points.sort()
         axes.plot([point[0] for point in points], [point[1] for point in points], marker="o", color=f"C{corners.index(corner)}",
                   linestyle=["-", "--", ":"][supplies.index(supply) % 3], label=f"{corner}, {supply:g} V")
-    axes.axhline(row.min, color="k", linestyle=":", label=f"limit {row.min:g} dB")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("HRR1, worst of the band (dB)")
-    axes.set_title("HRR1 with the code trimmed at 27 C and 1.2 V, then held")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    caption = f"{run_name(configuration)}; {configuration.source(row)}"
-    save(figure, path, caption)
-    return caption
+    return finish_hrr1_plot(configuration, row, figure, axes, path, "Temperature (C)", "HRR1, worst of the band (dB)",
+                            "HRR1 with the code trimmed at 27 C and 1.2 V, then held")
 
 
 def plot_sweep(record, path):
