@@ -46,10 +46,8 @@ class Trim:
 
         After the first run, each run starts from the state that the last one left, settled at
         a whole LO period, so it needs only the settling of a code step."""
-        if self.start:
-            run = Run(frequency, [Segment(codes, deck.RESUME_SETTLE_PERIODS)], name, start=self.start)
-        else:
-            run = Run(frequency, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name)
+        settle = deck.RESUME_SETTLE_PERIODS if self.start else deck.FIRST_SETTLE_PERIODS
+        run = Run(frequency, [Segment(codes, settle)], name, start=self.start)
         found = self.simulate(run)[0]
         result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
         result["power_mw"] = found["supply"][0].real * self.corner.vdd * 1e3
