@@ -1,3 +1,4 @@
+import math
 import sys
 import time
 
@@ -9,6 +10,7 @@ from .deck import MAIN, SECOND, Run, Segment
 TRIM_FREQUENCY = 813.5e6
 BAND = [800e6, 813.5e6, 827e6]
 REFINEMENTS = 2
+SPLIT_STEP = 4  # main-axis LSB between the two runs that split the held fundamental
 PATHS = ("i", "q")
 FIGURES = ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db")
 
@@ -54,6 +56,7 @@ class Trim:
         result["paths"] = {path: figures.path_figures(found[f"out_{path}"], found[f"lo_{path}"]) for path in PATHS}
         result["residual"] = {path: found[f"sum_{path}"][1] for path in PATHS}
         result["output"] = {path: found[f"out_{path}"][1] for path in PATHS}
+        result["third"] = {path: found[f"out_{path}"][3] for path in PATHS}
         return result
 
     def basis_run(self, name):
@@ -163,6 +166,25 @@ def feedthrough(vectors):
     return abs(zero) / abs(main), float(np.degrees(np.angle(zero / main)))
 
 
+def split(measurement, codes, result):
+    """{path: (carried, made)}: the output's fundamental in a measured result, as what the summing
+    node carries through the output stage and what the stage makes itself from 2fo and 3fo.
+
+    One more run at the same frequency steps each path's main-axis code by SPLIT_STEP towards
+    zero, and the two runs give the stage's gain at fo (solve.stage)."""
+    stepped = dict(codes)
+    for path in PATHS:
+        code = codes[MAIN[path]]
+        stepped[MAIN[path]] = code - SPLIT_STEP if code > 0 else code + SPLIT_STEP
+    other = measurement.measure(stepped, TRIM_FREQUENCY, "held_split")
+    parts = {}
+    for path in PATHS:
+        gain, made = solve.stage(result["residual"][path], result["output"][path],
+                                 other["residual"][path], other["output"][path])
+        parts[path] = (gain * result["residual"][path], made)
+    return parts
+
+
 def held(corner):
     """Trim at 27 C and 1.2 V with this process and passives, then measure across the band at this supply and temperature."""
     trim = Trim(corner.at(1.2, 27))
@@ -184,6 +206,13 @@ def held(corner):
         print_figures(result, f"_{frequency / 1e6:.0f}")
         results.append(result)
     print_figures(figures.worst_of([{name: result[name] for name in FIGURES} for result in results]))
+
+    # Where the held fundamental comes from, against the output's 3fo at the band centre
+    centre = results[BAND.index(TRIM_FREQUENCY)]
+    for path, (carried, made) in split(measurement, codes, centre).items():
+        third = abs(centre["third"][path])
+        say(f"hrr1_carried_{path}_db", figures.db(third / abs(carried)) if abs(carried) else math.inf)
+        say(f"hrr1_made_{path}_db", figures.db(third / abs(made)) if abs(made) else math.inf)
     say("settle_lsb", max(trim.settle_lsb(), measurement.settle_lsb()))
     say("transients", trim.transients + measurement.transients)
 

@@ -65,6 +65,13 @@ def output_null(sum_a, out_a, sum_b, out_b, floor):
     """
     if abs(sum_a - sum_b) < floor:
         return 0j
-    gain = (out_a - out_b) / (sum_a - sum_b)
-    made = out_b - gain * sum_b
+    gain, made = stage(sum_a, out_a, sum_b, out_b)
     return -made / gain
+
+
+def stage(sum_a, out_a, sum_b, out_b):
+    """(gain, made) of the output stage at fo from two runs: out = gain * sum + made."""
+    if sum_a == sum_b:
+        raise ValueError("two runs with the same summing-node fundamental cannot split the output")
+    gain = (out_a - out_b) / (sum_a - sum_b)
+    return gain, out_b - gain * sum_b

@@ -42,3 +42,39 @@ def test_every_bench_prints_its_figures(monkeypatch, capsys, name):
     assert float(printed["settle_lsb"]) == 0.0
     assert float(printed["hrr1_db"]) > 25
     assert float(printed["phase_err_deg"]) < 1e-6
+
+
+class Stage:
+    """A held point whose output stage gives 6 x the summing node at fo plus 2j mV of its own."""
+
+    def __init__(self):
+        self.codes = []
+
+    def measure(self, codes, frequency, name):
+        self.codes.append(dict(codes))
+        residual = {path: (codes[deck.MAIN[path]] + 30 * (1 if path == "i" else -1)) * 1e-3 for path in bench.PATHS}
+        return {"residual": residual, "output": {path: 6 * value + 2e-3j for path, value in residual.items()}}
+
+
+def test_split_separates_carried_and_made_fundamental():
+    held_point = Stage()
+    codes = {deck.MAIN["i"]: -32, deck.SECOND["i"]: 3, deck.MAIN["q"]: 27, deck.SECOND["q"]: -1}
+    parts = bench.split(held_point, codes, held_point.measure(codes, bench.TRIM_FREQUENCY, "held"))
+    assert parts["i"] == (pytest.approx(-12e-3), pytest.approx(2e-3j))
+    assert parts["q"] == (pytest.approx(-18e-3), pytest.approx(2e-3j))
+
+    # Each main-axis code steps towards zero, and the second axis stays
+    assert held_point.codes[1] == {deck.MAIN["i"]: -28, deck.SECOND["i"]: 3, deck.MAIN["q"]: 23, deck.SECOND["q"]: -1}
+
+
+def test_split_refuses_two_runs_at_one_residual():
+    with pytest.raises(ValueError):
+        bench.solve.stage(1e-3, 6e-3, 1e-3, 7e-3)
+
+
+def test_held_prints_the_made_fundamental(monkeypatch, capsys):
+    monkeypatch.setattr(bench.Trim, "simulate", linear_tripler)
+    bench.held(Corner())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for path in bench.PATHS:
+        assert float(printed[f"hrr1_made_{path}_db"]) == pytest.approx(20 * np.log10(0.4 / 2e-3), abs=1e-3)
