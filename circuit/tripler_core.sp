@@ -1,4 +1,4 @@
-.subckt tripler_core LOD_P LOD_N LOS_P LOS_N OUT_P OUT_N SW_GATE_P SW_GATE_N SW_BIAS IB_SW IB_TUNE VDD VSS
+.subckt tripler_core LOD_P LOD_N LOS_P LOS_N OUT_P OUT_N SW_GATE_P SW_GATE_N SW_BIAS IB_SW IB_TUNE IB_CASC VDD VSS
 
 * DOUBLER GATE BIAS
 * The doubler idles well below its peak gm' (about 20 uA/um at L = 0.3 um),
@@ -27,6 +27,7 @@ XMR1 rep dbl_gate_p VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XMR2 rep dbl_gate_n VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XRP rep rep VDD VDD sg13_lv_pmos w=6u l=1u ng=3 $ about 35 uA at tt, long against Vds error
 XRO IB_TUNE rep VDD VDD sg13_lv_pmos w=16u l=1u ng=8 $ 8/3 of the replica current, for a fast tail gate in the tuner
+XRV IB_CASC rep VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ an eighth of XRO, for the tuner's cascode bias
 
 * SWITCH GATE BIAS
 * The switching pair's gate bias follows the output common mode, which the

@@ -15,14 +15,19 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static level, minimum
 * The leg's tail current is steered whole to the straight or the crossed pair, and an
 * unselected leg draws nothing. The pairs switch hard on the same gate drive as the core's
 * switching pair, so the tuner's fundamental per unit follows the core's feedthrough.
-.subckt vec_tuner_leg OUT_P OUT_N GATE_P GATE_N NB MAG SIGN SIGN_B VDD VSS n=1
+* A cascode on VCAS under each select switch holds the tail's Vds where the reference
+* holds its own. Without it the tail's Vds followed VDD through the pair sources, and the
+* unit rose 7 to 9% more than the doubler's current from 1.08 to 1.32 V.
+.subckt vec_tuner_leg OUT_P OUT_N GATE_P GATE_N NB VCAS MAG SIGN SIGN_B VDD VSS n=1
 XIM MAG MAG_B VDD VSS vec_tuner_inv
 XGS MAG_B SIGN SEL_S VDD VSS vec_tuner_nor
 XGX MAG_B SIGN_B SEL_X VDD VSS vec_tuner_nor
 
-XT TAIL NB VSS VSS sg13_lv_nmos w={n*1u} l=0.5u ng={n} $ one unit cell a finger
-XSS SRC_S SEL_S TAIL VSS sg13_lv_nmos w={n*0.6u} l=0.13u ng={n} $ about 20 mV drop at ss_cold
-XSX SRC_X SEL_X TAIL VSS sg13_lv_nmos w={n*0.6u} l=0.13u ng={n} $ about 20 mV drop at ss_cold
+XT TAIL NB VSS VSS sg13_lv_nmos w={n*2u} l=0.5u ng={n} $ one unit cell a finger, wide for a low Vdsat under the cascode
+XCS CAS_S VCAS TAIL VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ as the reference cascode XRC
+XCX CAS_X VCAS TAIL VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ as the reference cascode XRC
+XSS SRC_S SEL_S CAS_S VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ about 15 mV drop, left to the cascode
+XSX SRC_X SEL_X CAS_X VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ about 15 mV drop, left to the cascode
 
 XPS1 OUT_P GATE_P SRC_S VSS sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} $ hard-switched by the LO
 XPS2 OUT_N GATE_N SRC_S VSS sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} $ hard-switched by the LO
@@ -31,23 +36,33 @@ XPX2 OUT_P GATE_N SRC_X VSS sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} $ hard-switch
 .ends vec_tuner_leg
 
 * AXIS
-.subckt vec_tuner_axis OUT_P OUT_N GATE_P GATE_N NB C6 C5 C4 C3 C2 C1 C0 VDD VSS
+.subckt vec_tuner_axis OUT_P OUT_N GATE_P GATE_N NB VCAS C6 C5 C4 C3 C2 C1 C0 VDD VSS
 XIS C6 SIGN_B VDD VSS vec_tuner_inv
 XBS SIGN_B SIGN VDD VSS vec_tuner_inv
 
-XL5 OUT_P OUT_N GATE_P GATE_N NB C5 SIGN SIGN_B VDD VSS vec_tuner_leg n=32
-XL4 OUT_P OUT_N GATE_P GATE_N NB C4 SIGN SIGN_B VDD VSS vec_tuner_leg n=16
-XL3 OUT_P OUT_N GATE_P GATE_N NB C3 SIGN SIGN_B VDD VSS vec_tuner_leg n=8
-XL2 OUT_P OUT_N GATE_P GATE_N NB C2 SIGN SIGN_B VDD VSS vec_tuner_leg n=4
-XL1 OUT_P OUT_N GATE_P GATE_N NB C1 SIGN SIGN_B VDD VSS vec_tuner_leg n=2
-XL0 OUT_P OUT_N GATE_P GATE_N NB C0 SIGN SIGN_B VDD VSS vec_tuner_leg n=1
+XL5 OUT_P OUT_N GATE_P GATE_N NB VCAS C5 SIGN SIGN_B VDD VSS vec_tuner_leg n=32
+XL4 OUT_P OUT_N GATE_P GATE_N NB VCAS C4 SIGN SIGN_B VDD VSS vec_tuner_leg n=16
+XL3 OUT_P OUT_N GATE_P GATE_N NB VCAS C3 SIGN SIGN_B VDD VSS vec_tuner_leg n=8
+XL2 OUT_P OUT_N GATE_P GATE_N NB VCAS C2 SIGN SIGN_B VDD VSS vec_tuner_leg n=4
+XL1 OUT_P OUT_N GATE_P GATE_N NB VCAS C1 SIGN SIGN_B VDD VSS vec_tuner_leg n=2
+XL0 OUT_P OUT_N GATE_P GATE_N NB VCAS C0 SIGN SIGN_B VDD VSS vec_tuner_leg n=1
 .ends vec_tuner_axis
 
 .subckt vec_tuner SWG_P SWG_N LO2_P LO2_N BIAS OUT_P OUT_N C_M6 C_M5 C_M4 C_M3 C_M2 C_M1 C_M0
-+ C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0 IB_TUNE VDD VSS
++ C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0 IB_TUNE IB_CASC VDD VSS
 
 * TAIL REFERENCE
-XREF IB_TUNE IB_TUNE VSS VSS sg13_lv_nmos w=12u l=0.5u ng=12 $ twelve unit cells, 0.1 mA at tt, so the 126 tail cells on NB settle in about 1 ns
+* XRC copies the leg cascodes, so the reference and every selected tail sit at the same
+* Vds whatever the supply. The gate of every tail is taken above the cascode.
+XREF REF_B IB_TUNE VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12 $ twelve unit cells, 0.1 mA at tt, so the 126 tail cells on NB settle in about 1 ns
+XRC IB_TUNE IB_CASC REF_B VSS sg13_lv_nmos w=14.4u l=0.13u ng=12 $ twelve leg cascode units
+
+* CASCODE BIAS
+* The tail copy runs at 3/4 of its saturated current, so it sits in triode near half its
+* Vdsat, and the diode at twice the cascodes' density adds a little more. This keeps the
+* tails about 0.1 V above VSS and the cascodes saturated at 1.08 V at every corner.
+XVD IB_CASC IB_CASC VB_MID VSS sg13_lv_nmos w=0.6u l=0.13u $ half a cascode unit at 1.5 unit currents
+XVT VB_MID IB_TUNE VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ two tail cells
 
 * SECOND-AXIS GATES
 * The other LO axis reaches these pairs through the same coupling as the core's
@@ -58,6 +73,6 @@ XRSP GATE2_P BIAS VSS rppd w=0.5u l=19u $ 10 kohm, as the core's switching gates
 XRSN GATE2_N BIAS VSS rppd w=0.5u l=19u $ 10 kohm, as the core's switching gates
 
 * AXES
-XAM OUT_P OUT_N SWG_P SWG_N IB_TUNE C_M6 C_M5 C_M4 C_M3 C_M2 C_M1 C_M0 VDD VSS vec_tuner_axis
-XAS OUT_P OUT_N GATE2_P GATE2_N IB_TUNE C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0 VDD VSS vec_tuner_axis
+XAM OUT_P OUT_N SWG_P SWG_N IB_TUNE IB_CASC C_M6 C_M5 C_M4 C_M3 C_M2 C_M1 C_M0 VDD VSS vec_tuner_axis
+XAS OUT_P OUT_N GATE2_P GATE2_N IB_TUNE IB_CASC C_S6 C_S5 C_S4 C_S3 C_S2 C_S1 C_S0 VDD VSS vec_tuner_axis
 .ends vec_tuner
