@@ -17,6 +17,7 @@ MOS = {
     "tune_mirror": (0.5, 0.3, 2),       # tripler_core XMR1, XMR2
     "tune_diode": (2.0, 1.0, 3),        # tripler_core XRP
     "tune_out": (2.0, 1.0, 8),          # tripler_core XRO
+    "casc_out": (2.0, 1.0, 1),          # tripler_core XRV
     "switch": (4.0, 0.13, 24),          # tripler_core XM3, XM4
     "fold": (3.0, 0.13, 80),            # cur_buf XMF1, XMF2
     "fold_ref": (3.0, 0.13, 4),         # cur_buf XMFR1 to XMFR4
@@ -24,9 +25,13 @@ MOS = {
     "common_gate": (3.0, 0.13, 34),     # cur_buf XMC1, XMC2
     "cascode_triode": (1.0, 0.5, 1),    # cur_buf XMCT
     "cascode_ref": (0.6, 0.13, 1),      # cur_buf XMCR
-    "tune_ref": (1.0, 0.5, 12),         # vec_tuner XREF
-    "leg_tail": (1.0, 0.5, 1),          # vec_tuner_leg XT, fingers a unit
-    "leg_switch": (0.6, 0.13, 1),       # vec_tuner_leg XSS, XSX, fingers a unit
+    "tune_ref": (2.0, 0.5, 12),         # vec_tuner XREF
+    "tune_cascode": (1.2, 0.13, 12),    # vec_tuner XRC
+    "casc_diode": (0.6, 0.13, 1),       # vec_tuner XVD
+    "casc_tail": (2.0, 0.5, 2),         # vec_tuner XVT
+    "leg_tail": (2.0, 0.5, 1),          # vec_tuner_leg XT, fingers a unit
+    "leg_cascode": (1.2, 0.13, 1),      # vec_tuner_leg XCS, XCX, fingers a unit
+    "leg_switch": (1.2, 0.13, 1),       # vec_tuner_leg XSS, XSX, fingers a unit
     "leg_pair": (0.3, 0.13, 1),         # vec_tuner_leg XPS1, XPS2, XPX1, XPX2, fingers a unit
     "logic_n": (0.3, 0.13, 1),          # vec_tuner_inv XN, vec_tuner_nor XNA, XNB
     "logic_p": (0.6, 0.13, 1),          # vec_tuner_inv XP
@@ -44,6 +49,7 @@ CMIM = {                                # side (um)
     "second": 12.0,                     # vec_tuner XCSP, XCSN
 }
 LEGS = [5, 4, 3, 2, 1, 0]               # code bits of the binary legs, 2**bit units each
+SIDE_LEG = 4                            # leg whose switch row sits beside the tails
 
 # LAYERS
 LAYERS = {
@@ -520,17 +526,18 @@ def bias_islands_core():
 
 
 def replica_islands():
-    """Tuner reference diode and its output on one gate, sources on VDD."""
+    """Tuner reference diode, its output and the cascode bias output on one gate, sources on VDD."""
     width, length, fingers = MOS["tune_diode"]
-    assert fingers == 3 and MOS["tune_out"] == (width, length, 8)
-    gates = ["d"] + ["rep"] * 11 + ["d"]
-    diffusions = ["rep", "rep", "VDD", "rep", "VDD"] + ["ib_tune", "VDD"] * 4 + ["VDD"]
+    assert fingers == 3 and MOS["tune_out"] == (width, length, 8) and MOS["casc_out"] == (width, length, 1)
+    gates = ["d"] + ["rep"] * 12 + ["d"]
+    diffusions = ["rep", "rep", "VDD", "rep", "VDD"] + ["ib_tune", "VDD"] * 4 + ["ib_casc", "ib_casc"]
     return [(width, length, gates, diffusions)]
 
 
 def draw_core(x, base):
     rows = {}
-    rows["replica"] = Row("pmos", x, base, replica_islands(), top=["rep"], bottom=["ib_tune"], tap=("top", "VDD"))
+    rows["replica"] = Row("pmos", x, base, replica_islands(), top=["rep"], bottom=["ib_tune", "ib_casc"],
+                          tap=("top", "VDD"))
     rows["bias"] = Row("nmos", x, rows["replica"].edge("top") + 2.0, bias_islands_core(),
                        top=["IB_SW", "sw_bias"], tap=("bottom", "VSS"))
     rows["doubler"] = Row("nmos", x, rows["bias"].edge("top") + 0.4, doubler_islands(), top=["dbl_drain", None, "rep"],
@@ -678,7 +685,7 @@ def binary_order(count):
 
 
 def leg_nets(axis, bit):
-    names = ("mag_b", "sel_s", "sel_x", "tail", "src_s", "src_x", "mid_s", "mid_x")
+    names = ("mag_b", "sel_s", "sel_x", "tail", "cas_s", "cas_x", "src_s", "src_x", "mid_s", "mid_x")
     nets = {name: "%s%d_%s" % (axis, bit, name) for name in names}
     nets["mag"] = "C_%s%d" % (axis, bit)
     nets["sign"], nets["sign_b"] = axis + "_sign", axis + "_sign_b"
@@ -720,19 +727,38 @@ def sign_cell(axis, x, base):
 
 
 def switch_islands(nets, units):
-    """Steering switches of one leg on shared tails, two units a group."""
+    """Cascodes and steering switches of one leg stacked in one island, each side's cascode on a
+    tail shared with the other side's, two units a group."""
     width, length, _ = MOS["leg_switch"]
-    tail, src_s, src_x, sel_s, sel_x = nets["tail"], nets["src_s"], nets["src_x"], nets["sel_s"], nets["sel_x"]
+    assert MOS["leg_cascode"][:2] == (width, length), "leg: cascode and switch share an island"
+    tail, cas_s, cas_x, src_s, src_x = (nets[name] for name in ("tail", "cas_s", "cas_x", "src_s", "src_x"))
+    sel_s, sel_x = nets["sel_s"], nets["sel_x"]
     if units == 1:
-        return [(width, length, [sel_s, sel_x], [src_s, tail, src_x])]
-    group = [sel_s, sel_s, sel_x, sel_x]
-    diffusions = [src_s, tail, src_x, tail]
+        return [(width, length, [sel_s, "ib_casc", "ib_casc", sel_x], [src_s, cas_s, tail, cas_x, src_x])]
+    group = ["ib_casc", sel_s, sel_s, "ib_casc", "ib_casc", sel_x, sel_x, "ib_casc"]
+    diffusions = [cas_s, src_s, cas_s, tail, cas_x, src_x, cas_x, tail]
     return [(width, length, group * (units // 2), [tail] + diffusions * (units // 2))]
+
+
+def switch_row(nets, units, x, base):
+    """One leg's stacked row, gates contacted above, diffusions on tracks below. The cascode
+    drains of a single unit are local."""
+    bottom = [nets["tail"], nets["src_s"], nets["src_x"]]
+    local = ()
+    if units == 1:
+        bottom += [None, None]
+        local = (nets["cas_s"], nets["cas_x"])
+    else:
+        bottom += [nets["cas_s"], nets["cas_x"]]
+    return Row("nmos", x, base, switch_islands(nets, units), top=[nets["sel_s"], nets["sel_x"], "ib_casc"],
+               bottom=bottom, tap=("bottom", "VSS"), local=local, contact="top")
 
 
 def tail_islands(axis):
     """Leg tails in slots of two fingers on a shared drain, in binary order. Leg 0 has one
-    finger, so it sits at the end beside the reference diode (main axis) or a dummy."""
+    finger, so it sits at the end beside the reference (main axis) or a dummy. The reference
+    island ends in the cascode bias tail, and the reference cascode and the bias diode follow
+    on islands of their own."""
     width, length, _ = MOS["leg_tail"]
     gates, diffusions = ["d"], ["VSS", "VSS"]
     for bit in binary_order(31):
@@ -741,9 +767,15 @@ def tail_islands(axis):
     islands = [(width, length, gates + ["d"], diffusions + ["VSS"])]
     tail = "%s0_tail" % axis
     if axis == "M":
-        assert MOS["tune_ref"] == (width, length, 12)
-        islands.append((width, length, ["d"] + ["ib_tune"] * 13 + ["d"],
-                        [tail, tail, "VSS"] + ["ib_tune", "VSS"] * 6 + ["VSS"]))
+        assert MOS["tune_ref"] == (width, length, 12) and MOS["casc_tail"] == (width, length, 2)
+        islands.append((width, length, ["d"] + ["ib_tune"] * 15 + ["d"],
+                        [tail, tail, "VSS"] + ["ref_b", "VSS"] * 6 + ["vb_mid", "VSS", "VSS"]))
+        width, length, fingers = MOS["tune_cascode"]
+        assert fingers == 12
+        islands.append((width, length, ["d"] + ["ib_casc"] * 12 + ["d"],
+                        ["ref_b"] + ["ref_b", "ib_tune"] * 6 + ["ref_b", "ref_b"]))
+        width, length, _ = MOS["casc_diode"]
+        islands.append((width, length, ["ib_casc"], ["vb_mid", "ib_casc"]))
     else:
         islands.append((width, length, ["d", "ib_tune", "d"], [tail, tail, "VSS", "VSS"]))
     return islands
@@ -766,34 +798,52 @@ def pair_islands(gate_p, gate_n, axis, x_top):
 
 def draw_axis(axis, x, base, gate_p, gate_n, x_top):
     """One tuner axis: logic, switches, tails and LO pairs from bottom to top."""
-    rows = {"logic": [], "switch": []}
+    rows = {"logic": []}
+    switches = {}
     left = x
     switch_base = None
     for bit in LEGS:
+        if bit == SIDE_LEG:
+            continue
         nets = leg_nets(axis, bit)
         lower, upper = logic_cell(nets, left, base)
         floor = upper.edge("top") + 2.0
         switch_base = switch_base or floor
         assert abs(floor - switch_base) < 1e-6
-        switch = Row("nmos", left, switch_base, switch_islands(nets, 2 ** bit),
-                     top=[nets["sel_s"], nets["sel_x"]], bottom=[nets["tail"], nets["src_s"], nets["src_x"]],
-                     tap=("bottom", "VSS"), contact="top")
+        switch = switch_row(nets, 2 ** bit, left, switch_base)
         for name in ("sel_s", "sel_x"):
             net = nets[name]
             link(net, pins(lower, net) + pins(upper, net) + pins(switch, net))
         rows["logic"] += [lower, upper]
-        rows["switch"].append(switch)
-        left = max(switch.pin_right, upper.pin_right) + 4.5
+        switches[bit] = switch
+        right = max(switch.pin_right, upper.pin_right)
+        if bit == SIDE_LEG - 1:
+            side_logic = logic_cell(leg_nets(axis, SIDE_LEG), upper.pin_right + 4.5, base)
+            rows["logic"] += list(side_logic)
+            right = max(right, side_logic[1].pin_right)
+        left = right + 4.5
     lower, upper = sign_cell(axis, left, base)
     rows["logic"] += [lower, upper]
     for net in (axis + "_sign", axis + "_sign_b"):
         link(net, [point for row in rows["logic"] for point in pins(row, net) if net in row.ys])
 
-    top_switch = max(row.edge("top") for row in rows["switch"])
-    tails = Row("nmos", x, top_switch + 0.4, tail_islands(axis), top=["ib_tune"],
-                bottom=["%s%d_tail" % (axis, bit) for bit in LEGS], tap=("bottom", "VSS"))
+    # The stacked cascodes make the six switch rows longer than the pair row, so one leg's switch
+    # row goes beside the tails, in the room their row leaves. Its logic sits under the switch row
+    # of the next leg down, so its select lines rise straight to its own row.
+    top_switch = max(row.edge("top") for row in switches.values())
+    tracks = ["ib_tune", "ref_b", "vb_mid"] if axis == "M" else ["ib_tune", None, None]
+    tails = Row("nmos", x, top_switch + 0.4, tail_islands(axis), top=tracks,
+                bottom=["%s%d_tail" % (axis, bit) for bit in LEGS] + ["ib_casc" if axis == "M" else None],
+                tap=("bottom", "VSS"))
+    nets = leg_nets(axis, SIDE_LEG)
+    side = switches[SIDE_LEG] = switch_row(nets, 2 ** SIDE_LEG, tails.pin_right + 4.5, top_switch + 0.4)
+    for name in ("sel_s", "sel_x"):
+        net = nets[name]
+        link(net, pins(side_logic[0], net) + pins(side_logic[1], net) + pins(side, net))
+    rows["switch"] = [switches[bit] for bit in LEGS]
+
     x_bottom = "x_n" if x_top == "x_p" else "x_p"
-    pair = Row("nmos", x, tails.edge("top") + 0.4, pair_islands(gate_p, gate_n, axis, x_top),
+    pair = Row("nmos", x, max(tails.edge("top"), side.edge("top")) + 0.4, pair_islands(gate_p, gate_n, axis, x_top),
                top=[x_top, None, gate_p, None] + ["%s%d_src_s" % (axis, bit) for bit in LEGS],
                bottom=[x_bottom, None, gate_n, None] + ["%s%d_src_x" % (axis, bit) for bit in LEGS],
                tap=("top", "VSS"), twist=(x_top, x_bottom))
@@ -803,8 +853,8 @@ def draw_axis(axis, x, base, gate_p, gate_n, x_top):
         for name in ("src_s", "src_x"):
             link(nets[name], pins(switch, nets[name]) + pins(pair, nets[name]))
     rows.update(tails=tails, pair=pair)
-    rows["right"] = max(upper.pin_right, pair.pin_right, tails.pin_right)
     rows["all"] = rows["logic"] + rows["switch"] + [tails, pair]
+    rows["right"] = max(row.pin_right for row in rows["all"])
     return rows
 
 
@@ -828,6 +878,7 @@ for net in ("x_p", "x_n"):
 for axis in tuner.values():
     link("VSS", every(axis["all"], "VSS"))
     link("VDD", every(axis["all"], "VDD"))
+    link("ib_casc", every(axis["all"], "ib_casc"))
 
 floor = max(axis["pair"].edge("top") for axis in tuner.values()) + 3.0
 switch_caps = draw_capacitors(16.0, floor + 4.0, [("switch", "LOSW_P", "sw_gate_p"), ("switch", "LOSW_N", "sw_gate_n")])
@@ -870,6 +921,8 @@ joins = [
     ("sw_bias", pins(core["bias"], "sw_bias") + resistors["sw_bias"]),
     ("ib_tune", [pins(axis["tails"], "ib_tune")[0] for axis in tuner.values()]),
     ("ib_tune", pins(core["replica"], "ib_tune") + pins(tuner["M"]["tails"], "ib_tune")),
+    ("ib_casc", [pins(axis["switch"][0], "ib_casc")[0] for axis in tuner.values()]),
+    ("ib_casc", pins(core["replica"], "ib_casc") + pins(tuner["M"]["tails"], "ib_casc")),
     ("VSS", [pins(axis["pair"], "VSS")[0] for axis in tuner.values()]),
     ("VSS", pins(switch, "VSS")[:1] + pins(pair["M"], "VSS")),
     ("VDD", [pins(axis["logic"][1], "VDD")[0] for axis in tuner.values()]),

@@ -47,19 +47,19 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst cas
 
 ## Layout
 
-One path's core, tuner and buffer are drawn as the cell core_path by layout/core_path.py, which places the kit's SG13_dev PCells and wires them. `make layout` writes build/layout/core_path.gds and doc/core_path.png, and `make drc lvs pex` runs the checks through `signoff run signoff/core_path.toml`. The doubler, switching, fold and common-gate pairs are interdigitated or common-centroid with dummies, and each tuner axis places its binary legs common-centroid along its row.
+One path's core, tuner and buffer are drawn as the cell core_path by layout/core_path.py, which places the kit's SG13_dev PCells and wires them. `make layout` writes build/layout/core_path.gds and doc/core_path.png, and `make drc lvs pex` runs the checks through `signoff run signoff/core_path.toml`. The doubler, switching, fold and common-gate pairs are interdigitated or common-centroid with dummies, and each tuner axis places its binary legs common-centroid along its row. Each leg's cascodes and steering switches are stacked in one island, and the switch row of leg 4 is placed beside the tails, because the six stacked rows would be longer than the axis.
 
 ![core_path](doc/core_path.png)
 
 | Figure | Value |
 |---|---|
-| Cell area | 39616 um2 |
+| Cell area | 41203 um2 |
 | DRC (kit deck), LVS | zero errors, match |
-| Wiring capacitance, whole cell | 2432 fF |
-| Wiring on each core output (x_p, x_n) | 184 fF each, 19 fF between the two |
-| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 24.6, 27.2 and 22.6 mV extracted, against the row's 19 mV |
+| Wiring capacitance, whole cell | 3077 fF |
+| Wiring on each core output (x_p, x_n) | 185 and 184 fF, 20 fF between the two |
+| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 24.4, 26.2 and 22.8 mV extracted, against the row's 19 mV |
 
-These figures come from `signoff run signoff/core_path.toml` in the clean-clone run of .ci/run (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 34.6 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
+These figures come from `signoff run signoff/core_path.toml` on the tuner-cascode branch with the cascoded tuner legs (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 35.5 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
 
 The configuration signoff/core_path.toml holds the cell's own row and a planted fault, a dropped Via2 on one leg of the tuner, which LVS must catch.
 
