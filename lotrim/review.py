@@ -18,7 +18,7 @@ CORE_GROUPS = {
     "fold": ("p", "ib_fold", "x_[pn]"),
     "common_gate": ("p", "ib_cas", "s_[pn]"),
     "tuner_pair": ("n", r"sw_gate_[pn]|xtune_gate2_[pn]", r"xtune_xa[ms]_xl\d_src_[sx]"),
-    "tuner_tail": ("n", "ib_tune", r"xtune_xa[ms]_xl\d_tail"),
+    "tuner_tail": ("n", "ib_tune", r"xtune_xa[ms]_xl\d_\w+"),  # any node of its leg
 }
 GAIN_STAGES = 5  # out_stage's split-tail stages x0 to x4; the output pair is x5
 OUTPUT_GROUPS = {
@@ -29,7 +29,8 @@ OUTPUT_GROUPS = {
     "output_tail": [f"x{GAIN_STAGES}t"],
 }
 CONDUCTING = 0.1  # share of its own peak current below which a device counts as off
-TUNER_NET = re.compile(r"xtune_xa([ms])_xl(\d)_(tail|src_[sx])")  # axis, leg bit and node of a tuner leg
+TUNER_NET = re.compile(r"xtune_xa([ms])_xl(\d)_(\w+)")  # axis, leg bit and node of a tuner leg
+SIDES = ("src_s", "src_x")
 PROBE_PERIODS = 4
 
 # One probed finger stands for every finger on the same nets: (path, kind, fingers probed, fingers in all, channel)
@@ -79,26 +80,37 @@ def probe_deck(run, corner, table, found):
     return text
 
 
-def selected(member, codes):
-    """Whether path I's code selects the tuner leg, and for a pair the side, that a member is
-    part of. The select gates of a leg are high only for a set magnitude bit, the straight pair's
-    for a positive code and the crossed pair's for a negative one. Other devices always count."""
-    for net in member.channel:
+def leg(member, codes):
+    """(axis, bit, selected, side) of the tuner leg that a member is part of, or None.
+
+    The select gates of a leg are high only for a set magnitude bit, the straight pair's for a
+    positive code and the crossed pair's for a negative one. side is the pair's source node, or
+    None for a device of the whole leg such as its tail."""
+    for net in sorted(member.channel):
         match = TUNER_NET.fullmatch(net)
         if match:
             axis, bit, node = match.groups()
             code = codes[MAIN["i"] if axis == "m" else SECOND["i"]]
-            side = "src_x" if code < 0 else "src_s"
-            return bool(abs(code) >> int(bit) & 1) and node in ("tail", side)
-    return True
+            on = bool(abs(code) >> int(bit) & 1)
+            if node in SIDES:
+                return axis, int(bit), on and node == SIDES[code < 0], node
+            return axis, int(bit), on, None
+    return None
+
+
+def selected(member, codes):
+    """Whether path I's code selects the tuner leg, and for a pair the side, that a member is
+    part of. Other devices always count."""
+    found = leg(member, codes)
+    return found is None or found[2]
 
 
 def margins(table, start, found, codes):
     """{group: worst Vds - Vdsat in volts} over the record after start, while each device conducts.
 
     A device conducts while its current is above CONDUCTING of its own peak. The tuner's legs
-    that the code leaves unselected are not judged: their tails sit at VSS, and at ff, -40 C
-    they still carry up to 0.7 uA a finger on average, under a tenth of a selected leg's.
+    that the code leaves unselected are not judged: their tails sit at VSS and carry only what
+    off_leg_share measures.
     """
     inside = table["time"] >= start
     worst_of = {}
@@ -110,6 +122,31 @@ def margins(table, start, found, codes):
             worst = min(worst, headroom[current >= CONDUCTING * current.max()].min())
         worst_of[group] = float(worst)
     return worst_of
+
+
+def off_leg_share(table, start, members, codes):
+    """Largest peak current per finger in the tail of an unselected tuner leg, in percent of the
+    smallest peak per finger of a selected leg's tail, over the record after start.
+
+    Peaks rather than means, because an unselected tail carries no mean current but a 2fo swing,
+    of which ids gives the magnitude. The extraction may split a leg's tail fingers over several
+    members, so each is scaled by its own fingers.
+    """
+    inside = table["time"] >= start
+    peaks = {True: [], False: []}
+    for member in members:
+        found = leg(member, codes)
+        if found is None:
+            raise KeyError(f"tail {member.path} is on no tuner leg")
+        current = np.asarray(table[column(member, "ids")])[inside]
+        if current.size == 0 or not np.all(np.isfinite(current)):
+            raise spectrum.RecordError(f"no finite current of {member.path} in the record")
+        peaks[found[2]].append(np.abs(current).max() / member.fingers)
+    if not peaks[True]:
+        raise KeyError("the code selects no tuner leg of path I")
+    if not peaks[False]:
+        return 0.0
+    return 100.0 * max(peaks[False]) / min(peaks[True])
 
 
 def current(table, members, side=None):
@@ -181,6 +218,7 @@ def main():
             say(name, value)
         for group, value in margins(table, start, found, codes).items():
             say(f"margin_{group}_mv", value * 1e3)
+        say("off_leg_share_pct", off_leg_share(table, start, found["tuner_tail"], codes))
         statistics = dict(re.findall(r"(?m)^(Circuit Equations|Accepted timepoints)\s*=\s*(\d+)", text))
         say("circuit_equations", int(statistics["Circuit Equations"]))
         say("accepted_timepoints", int(statistics["Accepted timepoints"]))
