@@ -43,7 +43,7 @@ Every figure below comes from ngspice with both paths' core_path extracted from 
 | Model gain against the transistors, absolute difference (dB) | <= 1 | 0.052 | 0.052 | 0.017 | met |
 | Model HRR1 after the model's own trim (dB), printed | | 39.4 | 37.9 | 35.8 | |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). A stretch row prints the largest current in the tail of a tuner leg that the code leaves unselected, against a selected one's, with an aim of 1% (failure notes, Current in unselected tuner legs). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
 
 ## Layout
 

@@ -235,3 +235,19 @@ After finger combining (Sign-off run over its half hour), the clean-clone run of
 - Attempt 2: every run of a trim after its first starts from the node voltages that the previous run left at a whole LO period (ngspice's wrnodev, read back as .ic), steps its code just after the start and settles 7 periods before its window, where a run from rest settles 12. With 5 periods the settling row read 0.084 LSB, since the charge that a code step injects dies with a time constant of about 2 periods; with 7 it reads 0.033 to 0.051 LSB. A verify or refinement run takes 11 periods in place of 16. On the extracted core the tripler bench gives HRR1 30.2, 37.3 and 37.1 dB and phase error 0.57, 0.18 and 0.09 deg at tt, ss_cold and ff_hot, against 30.2, 29.0 and 37.1 dB and 0.48, 0.13 and 0.07 deg from rest: the solve is the same, and a refinement that lands one LSB apart picks another code at ss_cold. The ten mismatch samples give 0.007 to 2.56 deg (sample 8 the worst) against 0.32 to 2.49 deg; the phase error of a sample moves by up to a degree with a one-LSB change of the second-axis code, through the tuner's own 3fo.
 - Attempt 3: ngspice's KLU solver (`.options klu`) in place of Sparse 1.3. The verify run of mismatch sample 9, every finger, took 104.6 s against 109.8 s, 5% less: the time goes into the PSP evaluations of the 2885 device lines, not into the matrix. Not kept.
 - Outcome: with the resumed runs, the model bench (three corners) and its planted fault added, two clean-clone runs of .ci/run of the same circuits and benches took 38.3 minutes (282 CPU-minutes) and 31.9 minutes (238 CPU-minutes), with the same figures to every printed digit; each job took about a fifth less CPU time in the second. There the mismatch samples took 13 to 16 minutes each under the load of ten jobs, the model bench 3.1 to 4.2 CPU-minutes a corner and its fault 2.6 minutes. The half hour is not reached. The remaining ways each change what is measured: a looser tolerance or fewer time points per period move the phase error, and combined fingers in the mismatch samples draw their mismatch once per device instead of once per finger.
+
+## Current in unselected tuner legs
+
+A leg that the code leaves unselected should draw nothing, yet at ff, -40 C and 1.08 V the tails of such legs read up to 1.2 uA a finger at peak on the extracted core, 13.8% of a selected tail's peak per finger (`signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --at temp=-40 --out build/rv_ff_cold`). The review bench now prints this share as off_leg_share_pct, and the stretch row off_leg_current aims it at 1%. Without the mend below it reads, at 1.08 V on the extracted core (review runs with `--corner tt`, `ss_cold` or `ff_hot` and `--at vdd=1.08 --at temp=T`):
+
+| Process | -40 C | 85 C |
+|---|---|---|
+| tt | 7.5% | 7.0% |
+| ss | 8.2% | 8.0% |
+| ff | 13.8% | 6.1% |
+
+- Cause: coupled 2fo, not conduction. We put a 0 V source in series with every tail in a copy of the probe deck. The worst unselected tail (second axis, bit 1) swings ±2.4 uA at 2fo but carries 5 nA on average. The extraction couples its tail node to the tails of the two neighbouring legs (9.9 and 11.8 fF), which are selected and ride at 2fo on their pairs' common source. The unselected tail device holds its node at VSS through its triode channel (about 4 kohm), so the coupled current flows through that channel, and the bench reads ids as a magnitude. The open select switches pass 2 pA and the gate and junction currents are smaller still. The schematic has no wiring and reads 0.9% at ff, -40 C and 1.2% at ss, -40 C, which is mostly the tail bias's own 2fo ripple (about 5 mV at its peak on NB at ss, -40 C) passing through each unselected tail's gate capacitance and channel.
+- An unselected leg passes no current between x_p and x_n. Its pairs' common source floats about a threshold under the LO peak and is charged by both pairs, still by 2 mV per LO period at the end of the probe run. Each unselected leg adds 0.005 to 0.04 main-axis LSB of fundamental at the core outputs, mostly the difference between its straight and crossed pairs' gate-drain coupling. All unselected legs together add 0.13 and 0.10 LSB at ff, 0.065 and 0.028 LSB at tt and 0.026 and 0.018 LSB at ss (-40 and 85 C, each at its own trimmed code).
+- Effect on the held code: the coupled current loads the selected neighbours' tails at 2fo. With the unselected tails' drains opened in the probe deck at the code -34, 5, the tuner's vector moves by 0.143 LSB at -40 C and 0.117 LSB at 85 C (ff, 1.08 V), 0.06 LSB apart. The feedthrough drifts by 1.5 to 2.3 LSB between the trim point and 85 C at 1.08 V, so this is not what limits the hrr1_held row.
+- Mend, proposed for circuit/vec_tuner.sp and not yet drawn: XTS between the tail node and the tail device's drain and XTF between its source and VSS, each w = n x 1.2 um, l = 0.13 um, ng = n and gated by the leg's magnitude bit, plus XREFS under the reference XREF (w = 14.4 um, ng = 12, gate at VDD), so that the reference cells and the tail cells see the same source drop (about 5 mV at ss, -40 C). An unselected tail device then floats between two open switches, and neither the coupled swing nor the bias ripple has a path through its channel. XTS alone left 0.66 to 0.98% on the extracted netlist and 1.08% on the schematic at ss, -40 C, all of it bias ripple.
+- With the three devices added by hand to a copy of the extracted netlist (runs of lotrim.review, lotrim.bench tripler and lotrim.bench held on that netlist), the share is 0.0001 to 0.01% over the six points at 1.08 V (the most at ff, 85 C), and the patched schematic gives 0.005 to 0.012% (`--schematic`). At the baseline's own codes the tail margin moves by +0.4 to -5.3 mV (59.8 mV at worst, ss, -40 C), and the pairs and the doubler are unchanged. The tripler bench gives HRR1 34.2, 35.6 and 33.6 dB at tt, ss_cold and ff_hot against 30.2, 37.3 and 37.1 dB, gain 0.44, -3.40 and 1.87 dB, settling 0.037, 0.047 and 0.031 LSB and phase error 0.11, 0.14 and 0.88 deg (0.57, 0.18 and 0.09 deg before), and the power at tt is 13.47 mW against 13.46 mW. At ff_hot the two paths kept second-axis codes one LSB apart (7 and -8). The basis vectors keep their ratio and angle to 0.4% and 0.5 deg, and the spread of HRR1 is the trim's rounding: at ff_hot the two refinements stop 1 to 2 LSB from the output null. The held bench at 85 C, 1.08 V gives 17.0, 14.9 and 16.7 dB against 15.5, 13.1 and 16.5 dB with an unchanged feedthrough drift, and its settling at ss rises from 0.053 to 0.079 LSB after the step from the basis code.
