@@ -27,7 +27,7 @@ XMR1 rep dbl_gate_p VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XMR2 rep dbl_gate_n VSS VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ two doubler fingers
 XRP rep rep VDD VDD sg13_lv_pmos w=6u l=1u ng=3 $ about 35 uA at tt, long against Vds error
 XRO IB_TUNE rep VDD VDD sg13_lv_pmos w=16u l=1u ng=8 $ 8/3 of the replica current, for a fast tail gate in the tuner
-XRV IB_CASC rep VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ an eighth of XRO, for the tuner's cascode bias
+XRV IB_CASC rep VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ half of XRO, for the tuner's cascode bias
 
 * SWITCH GATE BIAS
 * The switching pair's gate bias follows the output common mode, which the

@@ -60,9 +60,11 @@ XRC IB_TUNE IB_CASC REF_B VSS sg13_lv_nmos w=14.4u l=0.13u ng=12 $ twelve leg ca
 * CASCODE BIAS
 * The tail copy runs at 3/4 of its saturated current, so it sits in triode near half its
 * Vdsat, and the diode at twice the cascodes' density adds a little more. This keeps the
-* tails about 0.1 V above VSS and the cascodes saturated at 1.08 V at every corner.
-XVD IB_CASC IB_CASC VB_MID VSS sg13_lv_nmos w=0.6u l=0.13u $ half a cascode unit at 1.5 unit currents
-XVT VB_MID IB_TUNE VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ two tail cells
+* tails about 0.1 V above VSS and the cascodes saturated at 1.08 V at every corner. The
+* branch runs at six unit currents because code steps kick IB_CASC through the cascodes'
+* gates, and at 1.5 units it settled too slowly for the FFT windows (0.17 main-axis LSB).
+XVD IB_CASC IB_CASC VB_MID VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 $ two cascode units at six unit currents
+XVT VB_MID IB_TUNE VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ eight tail cells
 
 * SECOND-AXIS GATES
 * The other LO axis reaches these pairs through the same coupling as the core's

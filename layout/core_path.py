@@ -17,7 +17,7 @@ MOS = {
     "tune_mirror": (0.5, 0.3, 2),       # tripler_core XMR1, XMR2
     "tune_diode": (2.0, 1.0, 3),        # tripler_core XRP
     "tune_out": (2.0, 1.0, 8),          # tripler_core XRO
-    "casc_out": (2.0, 1.0, 1),          # tripler_core XRV
+    "casc_out": (2.0, 1.0, 4),          # tripler_core XRV
     "switch": (4.0, 0.13, 24),          # tripler_core XM3, XM4
     "fold": (3.0, 0.13, 80),            # cur_buf XMF1, XMF2
     "fold_ref": (3.0, 0.13, 4),         # cur_buf XMFR1 to XMFR4
@@ -27,8 +27,8 @@ MOS = {
     "cascode_ref": (0.6, 0.13, 1),      # cur_buf XMCR
     "tune_ref": (2.0, 0.5, 12),         # vec_tuner XREF
     "tune_cascode": (1.2, 0.13, 12),    # vec_tuner XRC
-    "casc_diode": (0.6, 0.13, 1),       # vec_tuner XVD
-    "casc_tail": (2.0, 0.5, 2),         # vec_tuner XVT
+    "casc_diode": (0.6, 0.13, 4),       # vec_tuner XVD
+    "casc_tail": (2.0, 0.5, 8),         # vec_tuner XVT
     "leg_tail": (2.0, 0.5, 1),          # vec_tuner_leg XT, fingers a unit
     "leg_cascode": (1.2, 0.13, 1),      # vec_tuner_leg XCS, XCX, fingers a unit
     "leg_switch": (1.2, 0.13, 1),       # vec_tuner_leg XSS, XSX, fingers a unit
@@ -528,9 +528,9 @@ def bias_islands_core():
 def replica_islands():
     """Tuner reference diode, its output and the cascode bias output on one gate, sources on VDD."""
     width, length, fingers = MOS["tune_diode"]
-    assert fingers == 3 and MOS["tune_out"] == (width, length, 8) and MOS["casc_out"] == (width, length, 1)
-    gates = ["d"] + ["rep"] * 12 + ["d"]
-    diffusions = ["rep", "rep", "VDD", "rep", "VDD"] + ["ib_tune", "VDD"] * 4 + ["ib_casc", "ib_casc"]
+    assert fingers == 3 and MOS["tune_out"] == (width, length, 8) and MOS["casc_out"] == (width, length, 4)
+    gates = ["d"] + ["rep"] * 15 + ["d"]
+    diffusions = ["rep", "rep", "VDD", "rep", "VDD"] + ["ib_tune", "VDD"] * 4 + ["ib_casc", "VDD"] * 2 + ["VDD"]
     return [(width, length, gates, diffusions)]
 
 
@@ -767,15 +767,16 @@ def tail_islands(axis):
     islands = [(width, length, gates + ["d"], diffusions + ["VSS"])]
     tail = "%s0_tail" % axis
     if axis == "M":
-        assert MOS["tune_ref"] == (width, length, 12) and MOS["casc_tail"] == (width, length, 2)
-        islands.append((width, length, ["d"] + ["ib_tune"] * 15 + ["d"],
-                        [tail, tail, "VSS"] + ["ref_b", "VSS"] * 6 + ["vb_mid", "VSS", "VSS"]))
+        assert MOS["tune_ref"] == (width, length, 12) and MOS["casc_tail"] == (width, length, 8)
+        islands.append((width, length, ["d"] + ["ib_tune"] * 21 + ["d"],
+                        [tail, tail, "VSS"] + ["ref_b", "VSS"] * 6 + ["vb_mid", "VSS"] * 4 + ["VSS"]))
         width, length, fingers = MOS["tune_cascode"]
         assert fingers == 12
         islands.append((width, length, ["d"] + ["ib_casc"] * 12 + ["d"],
                         ["ref_b"] + ["ref_b", "ib_tune"] * 6 + ["ref_b", "ref_b"]))
-        width, length, _ = MOS["casc_diode"]
-        islands.append((width, length, ["ib_casc"], ["vb_mid", "ib_casc"]))
+        width, length, fingers = MOS["casc_diode"]
+        assert fingers == 4
+        islands.append((width, length, ["ib_casc"] * 4, ["vb_mid", "ib_casc", "vb_mid", "ib_casc", "vb_mid"]))
     else:
         islands.append((width, length, ["d", "ib_tune", "d"], [tail, tail, "VSS", "VSS"]))
     return islands
