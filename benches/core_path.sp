@@ -13,7 +13,9 @@ Xdut loip loin loqp loqn s_p s_n
 
 * BIAS AND LOAD
 Xbias vdd 0 vdd isw isw_q out out_q fold fold_q cas cas_q bias_cgm
-Xload s_p s_n outp outn out vdd 0 out_stage
+* The couplers have no second path here. Both inputs of each sit on one node of its own
+* stage, so it only adds common-mode current there.
+Xload s_p s_n outp outn out vdd 0 g2p g2n g3p g3n g2p g2p g3p g3p out_stage
 Coutp outp 0 100f
 Coutn outn 0 100f
 

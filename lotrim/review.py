@@ -18,19 +18,24 @@ CORE_GROUPS = {
     "fold": ("p", "ib_fold", "x_[pn]"),
     "common_gate": ("p", "ib_cas", "s_[pn]"),
     "tuner_pair": ("n", r"sw_gate_[pn]|xtune_gate2_[pn]", r"xtune_xa[ms]_xl\d_src_[sx]"),
+    "tuner_cascode": ("n", "ib_casc", r"xtune_xa[ms]_xl\d_tail"),
     "tuner_tail": ("n", "ib_tune", r"xtune_xa[ms]_xl\d_\w+"),  # any node of its leg
 }
-GAIN_STAGES = 5  # out_stage's split-tail stages x0 to x4; the output pair is x5
+GAIN_STAGES = 5  # out_stage's gain stages x0 to x4; the output pair is x5
+SPLIT_TAILS = 3  # stages x0 to x2 have a tail a side, x3 and x4 one tail a pair
+COUPLED = (2, 3)  # gain-stage outputs with a quadrature coupler, G2 and G3
 OUTPUT_GROUPS = {
     "sink": ["xkp", "xkn"],
     "gain_pair": [f"x{stage}{side}" for stage in range(GAIN_STAGES) for side in ("p", "n")],
-    "gain_tail": [f"x{stage}t{side}" for stage in range(GAIN_STAGES) for side in ("p", "n")],
+    "gain_tail": [f"x{stage}t{side}" for stage in range(SPLIT_TAILS) for side in ("p", "n")]
+    + [f"x{stage}t" for stage in range(SPLIT_TAILS, GAIN_STAGES)] + [f"xc{node}t" for node in COUPLED],
+    "coupler_pair": [f"xc{node}{side}" for node in COUPLED for side in ("p", "n")],
     "output_pair": [f"x{GAIN_STAGES}p", f"x{GAIN_STAGES}n"],
     "output_tail": [f"x{GAIN_STAGES}t"],
 }
 CONDUCTING = 0.1  # share of its own peak current below which a device counts as off
 TUNER_NET = re.compile(r"xtune_xa([ms])_xl(\d)_(\w+)")  # axis, leg bit and node of a tuner leg
-SIDES = ("src_s", "src_x")
+SIDES = ("s", "x")  # straight and crossed side of a leg, as its pairs and cascodes are named
 PROBE_PERIODS = 4
 
 # One probed finger stands for every finger on the same nets: (path, kind, fingers probed, fingers in all, channel)
@@ -84,18 +89,20 @@ def leg(member, codes):
     """(axis, bit, selected, side) of the tuner leg that a member is part of, or None.
 
     The select gates of a leg are high only for a set magnitude bit, the straight pair's for a
-    positive code and the crossed pair's for a negative one. side is the pair's source node, or
-    None for a device of the whole leg such as its tail."""
-    for net in sorted(member.channel):
-        match = TUNER_NET.fullmatch(net)
-        if match:
-            axis, bit, node = match.groups()
-            code = codes[MAIN["i"] if axis == "m" else SECOND["i"]]
-            on = bool(abs(code) >> int(bit) & 1)
-            if node in SIDES:
-                return axis, int(bit), on and node == SIDES[code < 0], node
-            return axis, int(bit), on, None
-    return None
+    positive code and the crossed pair's for a negative one. side is the node that ties a pair
+    or a cascode to one side, or None for a device of the whole leg such as its tail."""
+    matches = [TUNER_NET.fullmatch(net) for net in sorted(member.channel)]
+    matches = [match for match in matches if match]
+    if not matches:
+        return None
+    axis, bit, _ = matches[0].groups()
+    code = codes[MAIN["i"] if axis == "m" else SECOND["i"]]
+    on = bool(abs(code) >> int(bit) & 1)
+    for match in matches:
+        node = match.group(3)
+        if node[:4] in ("src_", "cas_"):
+            return axis, int(bit), on and node[4:] == SIDES[code < 0], node
+    return axis, int(bit), on, None
 
 
 def selected(member, codes):

@@ -36,6 +36,14 @@ def test_code_selects_legs_by_magnitude_bit_and_side_by_sign():
     assert review.selected(member("h", "xcore_dbl_drain", "x_p"), CODES)         # not the tuner's
 
 
+def test_cascode_counts_only_on_the_side_that_the_sign_selects():
+    assert review.selected(member("a", "xtune_xam_xl5_tail", "xtune_xam_xl5_cas_x"), CODES)      # negative: crossed
+    assert not review.selected(member("b", "xtune_xam_xl5_cas_s", "xtune_xam_xl5_tail"), CODES)
+    assert review.selected(member("c", "xtune_xas_xl2_cas_s", "xtune_xas_xl2_tail"), CODES)      # positive: straight
+    assert not review.selected(member("d", "xtune_xas_xl2_tail", "xtune_xas_xl2_cas_x"), CODES)
+    assert not review.selected(member("e", "xtune_xam_xl4_tail", "xtune_xam_xl4_cas_x"), CODES)  # leg off
+
+
 def test_unselected_leg_is_not_judged_even_while_it_carries_current():
     on, off = member("on", "xtune_xam_xl5_tail", "vss"), member("off", "xtune_xam_xl4_tail", "vss")
     steady = lambda t: 20e-6 * np.ones_like(t)
