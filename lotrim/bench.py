@@ -91,10 +91,10 @@ class Trim:
             self.clamped += main_clamped + second_clamped
             codes[MAIN[path]], codes[SECOND[path]] = main_code, second_code
 
-        # Verify, then solve again around the verified code while that moves it. The first
-        # refinement nulls the summing node. Once two runs near the null are known, each later one
-        # nulls the output instead, which also holds the fundamental that the output stage makes
-        # from 2fo and 3fo.
+        # Verify, then solve again around the verified code while that moves it. Each refinement
+        # nulls the summing node. The output stages are coupled across the paths, so a path's
+        # output does not follow its own summing node alone, and the code is kept whole from the
+        # run whose worse path has the best HRR1 at the output.
         tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
         for step in range(REFINEMENTS):
             latest_codes, latest = tried[-1]
@@ -102,27 +102,15 @@ class Trim:
             for path in PATHS:
                 _, main_vector, second_vector = self.basis[path]
                 code = (latest_codes[MAIN[path]], latest_codes[SECOND[path]])
-                target = 0j
-                if len(tried) > 1:
-                    earlier = tried[-2][1]
-                    target = solve.output_null(earlier["residual"][path], earlier["output"][path],
-                                               latest["residual"][path], latest["output"][path], abs(main_vector))
-                residual = latest["residual"][path] - target
-                better = solve.refine(code, residual, main_vector, second_vector) if self.solved else None
+                better = solve.refine(code, latest["residual"][path], main_vector, second_vector) if self.solved else None
                 if better:
                     codes[MAIN[path]], codes[SECOND[path]] = better
             if codes == latest_codes or any(codes == earlier for earlier, _ in tried):
                 break
             tried.append((dict(codes), self.measure(codes, TRIM_FREQUENCY, f"trim_refine{step + 1}")))
 
-        # Best code per path by the HRR1 at the output
-        best = {path: max(tried, key=lambda entry: entry[1]["paths"][path]["hrr1_db"]) for path in PATHS}
-        codes = {key: best[path][0][key] for path in PATHS for key in (MAIN[path], SECOND[path])}
-        chosen = next((result for earlier, result in tried if earlier == codes), None)
-        if chosen is None:
-            chosen = self.measure(codes, TRIM_FREQUENCY, "trim_final")
-        self.codes = codes
-        return codes, chosen
+        self.codes, chosen = max(tried, key=lambda entry: entry[1]["hrr1_db"])
+        return dict(self.codes), chosen
 
     def report(self):
         for (path, axis), prefix in deck.AXES.items():
@@ -168,20 +156,22 @@ def feedthrough(vectors):
 
 def split(measurement, codes, result):
     """{path: (carried, made)}: the output's fundamental in a measured result, as what the summing
-    node carries through the output stage and what the stage makes itself from 2fo and 3fo.
+    nodes carry through the output stages and what the stages make themselves from 2fo and 3fo.
 
-    One more run at the same frequency steps each path's main-axis code by SPLIT_STEP towards
-    zero, and the two runs give the stage's gain at fo (solve.stage)."""
-    stepped = dict(codes)
-    for path in PATHS:
-        code = codes[MAIN[path]]
-        stepped[MAIN[path]] = code - SPLIT_STEP if code > 0 else code + SPLIT_STEP
-    other = measurement.measure(stepped, TRIM_FREQUENCY, "held_split")
+    The output stages are coupled across the paths, so each output is gain_i x sum_i + gain_q x
+    sum_q + made. Two more runs at the same frequency each step one path's main-axis code by
+    SPLIT_STEP towards zero, and the three runs give the gains and the made term of each output."""
+    runs = [result]
+    for stepped_path in PATHS:
+        stepped = dict(codes)
+        code = codes[MAIN[stepped_path]]
+        stepped[MAIN[stepped_path]] = code - SPLIT_STEP if code > 0 else code + SPLIT_STEP
+        runs.append(measurement.measure(stepped, TRIM_FREQUENCY, f"held_split_{stepped_path}"))
+    sums = [[run["residual"][path] for path in PATHS] for run in runs]
     parts = {}
     for path in PATHS:
-        gain, made = solve.stage(result["residual"][path], result["output"][path],
-                                 other["residual"][path], other["output"][path])
-        parts[path] = (gain * result["residual"][path], made)
+        gains, made = solve.stage(sums, [run["output"][path] for run in runs])
+        parts[path] = (sum(gain * value for gain, value in zip(gains, sums[0])), made)
     return parts
 
 

@@ -656,7 +656,7 @@ def trimmed_spectrum(run):
     wanted = {name: found.get(name) for name in (f"code_{prefix[1:]}" for prefix in deck.AXES.values())}
     if None in wanted.values():
         raise DatasheetError(f"{run}: the run printed no trimmed code")
-    for name in ("trim_verify", "trim_refine1", "trim_refine2", "trim_final"):
+    for name in ("trim_verify", "trim_refine1", "trim_refine2"):
         if (run / f"{name}.sp").is_file() and codes_of(run / f"{name}.sp") == wanted:
             break
     else:

@@ -55,23 +55,15 @@ def refine(code, residual, main, second):
     return (quantise(code[0] + step[0])[0], quantise(code[1] + step[1])[0])
 
 
-def output_null(sum_a, out_a, sum_b, out_b, floor):
-    """The summing-node residual at which the output's fundamental is null, from two runs.
-
-    The output's fundamental is gain * sum + made: the output stage's gain at fo on the summing
-    node's residual, plus the fundamental that the stage makes itself from 2fo and 3fo. Two runs
-    at different codes give both. Where their summing-node residuals differ by less than floor,
-    the gain is not known and the target stays at zero.
-    """
-    if abs(sum_a - sum_b) < floor:
-        return 0j
-    gain, made = stage(sum_a, out_a, sum_b, out_b)
-    return -made / gain
-
-
-def stage(sum_a, out_a, sum_b, out_b):
-    """(gain, made) of the output stage at fo from two runs: out = gain * sum + made."""
-    if sum_a == sum_b:
-        raise ValueError("two runs with the same summing-node fundamental cannot split the output")
-    gain = (out_a - out_b) / (sum_a - sum_b)
-    return gain, out_b - gain * sum_b
+def stage(sums, outputs):
+    """(gains, made) of a linear output at fo from len(sums[0]) + 1 runs: in run k,
+    outputs[k] = sum(gains[j] * sums[k][j]) + made. sums[k] holds the summing-node fundamentals
+    that the output depends on. Raises ValueError where the runs do not tell the gains apart."""
+    sums = np.asarray(sums, complex)
+    matrix = np.hstack([sums, np.ones((len(sums), 1))])
+    if matrix.shape[0] != matrix.shape[1]:
+        raise ValueError(f"{matrix.shape[1]} runs are needed to split {matrix.shape[1] - 1} summing nodes")
+    if abs(np.linalg.det(matrix)) < 1e-12 * max(np.abs(matrix).max(), 1e-300) ** matrix.shape[0]:
+        raise ValueError("the runs do not tell the summing nodes' gains apart")
+    solution = np.linalg.solve(matrix, np.asarray(outputs, complex))
+    return [complex(value) for value in solution[:-1]], complex(solution[-1])

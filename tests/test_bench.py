@@ -45,31 +45,38 @@ def test_every_bench_prints_its_figures(monkeypatch, capsys, name):
 
 
 class Stage:
-    """A held point whose output stage gives 6 x the summing node at fo plus 2j mV of its own."""
+    """A held point whose coupled output stages give out_i = 6 sum_i + sum_q + 2j mV and
+    out_q = -j sum_i + 5 sum_q + 1 mV at fo."""
 
     def __init__(self):
         self.codes = []
 
     def measure(self, codes, frequency, name):
         self.codes.append(dict(codes))
-        residual = {path: (codes[deck.MAIN[path]] + 30 * (1 if path == "i" else -1)) * 1e-3 for path in bench.PATHS}
-        return {"residual": residual, "output": {path: 6 * value + 2e-3j for path, value in residual.items()}}
+        residual = {"i": (codes[deck.MAIN["i"]] + 30) * 1e-3, "q": (codes[deck.MAIN["q"]] - 30) * 1e-3}
+        output = {"i": 6 * residual["i"] + residual["q"] + 2e-3j, "q": -1j * residual["i"] + 5 * residual["q"] + 1e-3}
+        return {"residual": residual, "output": output}
 
 
 def test_split_separates_carried_and_made_fundamental():
     held_point = Stage()
     codes = {deck.MAIN["i"]: -32, deck.SECOND["i"]: 3, deck.MAIN["q"]: 27, deck.SECOND["q"]: -1}
     parts = bench.split(held_point, codes, held_point.measure(codes, bench.TRIM_FREQUENCY, "held"))
-    assert parts["i"] == (pytest.approx(-12e-3), pytest.approx(2e-3j))
-    assert parts["q"] == (pytest.approx(-18e-3), pytest.approx(2e-3j))
+    assert parts["i"] == (pytest.approx(-15e-3), pytest.approx(2e-3j))
+    assert parts["q"] == (pytest.approx(-15e-3 + 2e-3j), pytest.approx(1e-3))
 
-    # Each main-axis code steps towards zero, and the second axis stays
-    assert held_point.codes[1] == {deck.MAIN["i"]: -28, deck.SECOND["i"]: 3, deck.MAIN["q"]: 23, deck.SECOND["q"]: -1}
+    # One path's main-axis code steps towards zero at a time, and the second axes stay
+    assert held_point.codes[1] == {deck.MAIN["i"]: -28, deck.SECOND["i"]: 3, deck.MAIN["q"]: 27, deck.SECOND["q"]: -1}
+    assert held_point.codes[2] == {deck.MAIN["i"]: -32, deck.SECOND["i"]: 3, deck.MAIN["q"]: 23, deck.SECOND["q"]: -1}
 
 
-def test_split_refuses_two_runs_at_one_residual():
+def test_split_refuses_runs_that_do_not_tell_the_gains_apart():
     with pytest.raises(ValueError):
-        bench.solve.stage(1e-3, 6e-3, 1e-3, 7e-3)
+        bench.solve.stage([[1e-3], [1e-3]], [6e-3, 7e-3])
+    with pytest.raises(ValueError):
+        bench.solve.stage([[1e-3, 2e-3], [2e-3, 4e-3], [3e-3, 6e-3]], [1, 2, 3])
+    with pytest.raises(ValueError):
+        bench.solve.stage([[1e-3, 0]], [1])
 
 
 def test_held_prints_the_made_fundamental(monkeypatch, capsys):

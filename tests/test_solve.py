@@ -65,10 +65,10 @@ def test_refine_stands_within_the_rounding_bound():
     assert solve.refine((-23, 11), residual, main, second) is None
 
 
-def test_output_null_cancels_what_the_output_stage_makes():
-    gain, made = 5.7 * cmath.exp(2.3j), 4e-3 * cmath.exp(-0.4j)
-    output = lambda residual: gain * residual + made
-    first, second = 8.6e-3 * cmath.exp(0.4j), 0.9e-3 * cmath.exp(-3.07j)
-    target = solve.output_null(first, output(first), second, output(second), floor=2e-3)
-    assert abs(output(target)) < 1e-12
-    assert solve.output_null(first, output(first), first + 1e-3, output(first + 1e-3), floor=2e-3) == 0j
+def test_stage_separates_coupled_gains_and_made_term():
+    gains, made = [5.7 * cmath.exp(2.3j), -1.2 + 0.4j], 4e-3 * cmath.exp(-0.4j)
+    sums = [[8.6e-3 * cmath.exp(0.4j), 1e-3], [0.9e-3 * cmath.exp(-3.07j), 1e-3], [8.6e-3 * cmath.exp(0.4j), -2e-3j]]
+    outputs = [gains[0] * first + gains[1] * second + made for first, second in sums]
+    found, found_made = solve.stage(sums, outputs)
+    assert found == [pytest.approx(gains[0]), pytest.approx(gains[1])]
+    assert found_made == pytest.approx(made)
