@@ -586,3 +586,53 @@ Cases of the model and the views
      - moderate
      - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws.
      - doc/sweep-pin.md (make sweep-pin), model
+
+Second reading of the changed plan
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Two changes were read before they were built into the product: the tuner legs cascoded on a bias line with a twin cascode on the tail reference, and the two paths' output stages coupled in quadrature at G2 and G3. One reviewer read the specification, the plan, this note, the failure notes, a description of both changes and the netlists, and ran block decks of the two coupled output stages driven by a summing-node waveform from a whole-tripler run (schematic). The table keeps the faults and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The model bench's stage block run writes out_stage with its old ports, so ngspice stops, and a lone stage with the coupler inputs tied off gives 1.5 to 2.5 dB less 3fo than the coupled pair, more than the model_gain limit.
+     - severe
+     - The stage's block run drives both paths' stages, coupled as in the tripler, with path Q's drive a quarter period later.
+     - ``model_gain`` row at every corner
+   * - R2
+     - The new headroom rows fail at 85 C and 1.08 V: stage 3 tail -42 mV, stage 4 tail -24 mV and output tail -25 mV at ff (block run).
+     - severe
+     - Stages 3 and 4 run on one tail a pair, since the couplers now reject the fundamental there, the load drops of stages 0 to 4 fell by 7 to 15%, and the output tail runs at 1.05 mA.
+     - ``gain_tail_headroom``, ``output_tail_headroom`` rows
+   * - R3
+     - The 15 fF route estimate on the coupled nets costs about 1 dB of 3fo per 10 fF, which moves the gain at ss, 85 C, 1.08 V towards -7 dB.
+     - moderate
+     - The route is estimated at 50 um (10 fF), as the summing-node route is, and the stages 3 and 4 tails and load drops were set with it. The gain at the crossing is a row.
+     - ``gain_slow_hot_low`` row
+   * - R4
+     - Each path's output now follows the other path's summing node about twice as strongly as its own, so the output-referred refinement, the choice of the best code path by path and the held split solve the wrong system (76 of 200 trims of a linear model of the coupled stages ended more than 1 dB under the best run).
+     - moderate
+     - The refinements null the summing node, the code of the run with the best worse path is kept whole, and the held split steps one path at a time and solves the coupled outputs.
+     - ``tests/test_bench.py``, ``tests/test_solve.py``; ``hrr1_trim`` row
+   * - R5
+     - With the LO applied Q-leading, the couplers work against 3fo and the output falls 10 to 14 dB, so the tripler reads as dead.
+     - moderate
+     - The LO sequence is a requirement of the IP, stated in the port table and the datasheet.
+     - README, Ports
+   * - R6
+     - The leg cascodes sit 36 to 50 mV and the tails 23 to 52 mV inside triode at 1.08 V, because the pairs' common source leaves 200 to 280 mV for them, and no bias line fixes that.
+     - moderate
+     - Kept. The reference sees the same drops, so the leg-to-reference ratio holds within 0.978 to 1.010 over process, supply and temperature. The review bench prints the cascodes' margin beside the tails'.
+     - ``review.margin_tuner_cascode_mv``, ``review.margin_tuner_tail_mv``
+   * - R7
+     - The extracted core grows from 1396 to about 1680 transistors a path, which lengthens the mismatch samples.
+     - minor
+     - Measured in the clean-clone run of .ci/run.
+     - CI run time

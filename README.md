@@ -2,9 +2,9 @@
 
 This IP multiplies an 800 to 827 MHz quadrature LO by three, to 2.40 to 2.48 GHz quadrature outputs for the LO port of a mixer, in the 2.4 GHz radio of a wearable health monitor. It removes the fundamental by active vector cancellation instead of a filter. It is built on IHP SG13G2 with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C).
 
-Each of the two paths is a single-balanced sub-harmonic tripler with current reuse: a parallel doubler pair driven by the other LO axis sits under a switching pair driven by the path's own axis. The doubler has no tail and runs near class B. A vector tuner adds a fundamental current at the core outputs, built from both LO axes with a sign and six binary-weighted bits per axis. Its main-axis legs switch on the core's own switching-pair gates, and its unit current comes from a replica of the doubler, so the tuner's vector follows the core's feedthrough over supply and temperature. A folded common-gate buffer with unit current gain carries the sum to the summing node S. A constant-gm bias with start-up feeds the doubler's gate bias, the buffer and the output stage. The output stage amplifies S and drives 100 fF per side. The core, tuner and buffer of one path are drawn as one cell, core_path, and every row simulates its extraction.
+Each of the two paths is a single-balanced sub-harmonic tripler with current reuse: a parallel doubler pair driven by the other LO axis sits under a switching pair driven by the path's own axis. The doubler has no tail and runs near class B. A vector tuner adds a fundamental current at the core outputs, built from both LO axes with a sign and six binary-weighted bits per axis. Its main-axis legs switch on the core's own switching-pair gates, and its unit current comes from a replica of the doubler, so the tuner's vector follows the core's feedthrough over supply and temperature. Each leg's tail sits under a cascode whose twin holds the tail reference at the same Vds, so the unit does not follow VDD through the pairs' common source. A folded common-gate buffer with unit current gain carries the sum to the summing node S. A constant-gm bias with start-up feeds the doubler's gate bias, the buffer and the output stage. The output stage amplifies S and drives 100 fF per side. The two paths' output stages are coupled in quadrature at two of their gain-stage outputs, which makes a complex band-pass near 3fo for the output's sequence and rejects the fundamental and 5fo, which come in the other sequence. This keeps the stage from making fundamental of its own out of 5fo in its limiting stages. The core, tuner and buffer of one path are drawn as one cell, core_path, and every row simulates its extraction.
 
-The output I/Q sequence is reversed against the input. The input's Q lags I by 90 deg, and at 3fo the output's Q leads I by 90 deg, as the third harmonic of a -90 deg phase implies.
+The output I/Q sequence is reversed against the input. The input's Q lags I by 90 deg, and at 3fo the output's Q leads I by 90 deg, as the third harmonic of a -90 deg phase implies. The LO must be applied in that sequence: with Q leading I at the input, the quadrature coupling of the output stages works against 3fo, and the output falls by 10 to 14 dB.
 
 ## Block diagram
 
@@ -69,7 +69,7 @@ The configuration signoff/core_path.toml holds the cell's own row and a planted 
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | EN | input | high runs the tripler, low turns every branch off |
-| LOIP, LOIN, LOQP, LOQN | input | quadrature LO, AC-coupled inside |
+| LOIP, LOIN, LOQP, LOQN | input | quadrature LO, AC-coupled inside, LOQ lagging LOI by 90 deg |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | 3fo, differential per axis, 100 fF per side |
 | CII6..CII0, CIQ6..CIQ0 | input | path I tuner code on the I and Q axes |
 | CQI6..CQI0, CQQ6..CQQ0 | input | path Q tuner code on the I and Q axes |
@@ -78,7 +78,7 @@ Codes are static CMOS levels. Bit 6 is the sign (1 is negative) and bits 5..0 th
 
 ## Trim
 
-The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code: the first nulls the summing node, and the second nulls the output, with the output stage's gain at fo and the fundamental that the stage makes itself from 2fo and 3fo taken from the two latest runs. The code with the best HRR1 at the output is kept. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 5 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 7 periods before its window. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record.
+The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code, each nulling the summing node. The code of the run whose worse path has the best HRR1 at the output is kept whole, since the coupled output stages make each path's output depend on both summing nodes. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 5 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 7 periods before its window. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record.
 
 ## Model
 

@@ -251,3 +251,14 @@ A leg that the code leaves unselected should draw nothing, yet at ff, -40 C and 
 - Effect on the held code: the coupled current loads the selected neighbours' tails at 2fo. With the unselected tails' drains opened in the probe deck at the code -34, 5, the tuner's vector moves by 0.143 LSB at -40 C and 0.117 LSB at 85 C (ff, 1.08 V), 0.06 LSB apart. The feedthrough drifts by 1.5 to 2.3 LSB between the trim point and 85 C at 1.08 V, so this is not what limits the hrr1_held row.
 - Mend, proposed for circuit/vec_tuner.sp and not yet drawn: XTS between the tail node and the tail device's drain and XTF between its source and VSS, each w = n x 1.2 um, l = 0.13 um, ng = n and gated by the leg's magnitude bit, plus XREFS under the reference XREF (w = 14.4 um, ng = 12, gate at VDD), so that the reference cells and the tail cells see the same source drop (about 5 mV at ss, -40 C). An unselected tail device then floats between two open switches, and neither the coupled swing nor the bias ripple has a path through its channel. XTS alone left 0.66 to 0.98% on the extracted netlist and 1.08% on the schematic at ss, -40 C, all of it bias ripple.
 - With the three devices added by hand to a copy of the extracted netlist (runs of lotrim.review, lotrim.bench tripler and lotrim.bench held on that netlist), the share is 0.0001 to 0.01% over the six points at 1.08 V (the most at ff, 85 C), and the patched schematic gives 0.005 to 0.012% (`--schematic`). At the baseline's own codes the tail margin moves by +0.4 to -5.3 mV (59.8 mV at worst, ss, -40 C), and the pairs and the doubler are unchanged. The tripler bench gives HRR1 34.2, 35.6 and 33.6 dB at tt, ss_cold and ff_hot against 30.2, 37.3 and 37.1 dB, gain 0.44, -3.40 and 1.87 dB, settling 0.037, 0.047 and 0.031 LSB and phase error 0.11, 0.14 and 0.88 deg (0.57, 0.18 and 0.09 deg before), and the power at tt is 13.47 mW against 13.46 mW. At ff_hot the two paths kept second-axis codes one LSB apart (7 and -8). The basis vectors keep their ratio and angle to 0.4% and 0.5 deg, and the spread of HRR1 is the trim's rounding: at ff_hot the two refinements stop 1 to 2 LSB from the output null. The held bench at 85 C, 1.08 V gives 17.0, 14.9 and 16.7 dB against 15.5, 13.1 and 16.5 dB with an unchanged feedthrough drift, and its settling at ss rises from 0.053 to 0.079 LSB after the step from the basis code.
+
+## Tuner tails held at the reference's Vds (hrr1_held, attempt 4)
+
+The held row missed at ss, 85 C, 1.08 V (13.1 dB). Mean currents in a schematic run at tt and 27 C, with the main-axis code at -32, showed where the tuner's unit left the doubler's current over supply: from 1.08 to 1.32 V the doubler's mean current rose 13.1%, the replica's 15.4%, the tail reference's 15.7% and the 32-unit tail's 25.7%. The tail's Vds followed the pairs' common source from 0.30 to 0.47 V, while the reference sat at its own Vgs (0.44 V), and at 0.5 um the tail's current still moved 4% over the last 90 mV.
+
+- Change: each leg's tail now sits under a cascode on a bias line (IB_CASC), and the reference gets a copy of that cascode, so the reference and every selected tail sit at the same Vds whatever the supply. The select switches stay on VDD-level logic above the cascodes. A first try that drove the select gates from the bias line through the NOR gates failed: the NORs' PMOS, with their wells at VDD and sources on the line, charged a 32-unit select gate over eight LO periods.
+- Schematic, tt, 27 C: the tail-to-reference ratio moves by 1.3 to 2.9% from 1.08 to 1.32 V against 8.6% before. On the schematic the held point at ss, 85 C, 1.08 V rose from 13.9 to 16.9 dB and at tt from 14.5 to 15.1 dB (worst of 813.5 and 827 MHz).
+- Extracted core, old output stage (`signoff sim signoff/tripler.toml held -j 6 --out build/held_z1`, the drawn cascodes with the first bias line): HRR1 held, worst of band, 26.8 / 16.8 / 25.4 / 31.1 dB at tt, 29.2 / 16.7 / 24.4 / 34.2 dB at ss and 30.3 / 17.5 / 26.8 / 30.6 dB at ff (1.08 V at -40 and 85 C, then 1.32 V at -40 and 85 C). Every point met 15 dB, the worst was 16.7 dB at ss, 85 C, 1.08 V. The two ff runs at 1.32 V printed their HRR1 and then stopped in their last run, because the output stage's netlist changed under them.
+- New failure: the bias line settled too slowly. Each code step kicks IB_CASC through the cascodes' gate capacitance, and at 1.5 unit currents the line recovered over about three LO periods, so the settling figure read 0.13 and 0.17 LSB at 85 C and 1.08 V (tt and ss). The branch now runs at six unit currents (XRV, XVD, XVT four times wider), and a schematic trim at tt, 85 C, 1.08 V reads 0.029 LSB against 0.069 LSB.
+- What remained: at 85 C and 1.08 V the summing node kept 9 to 22 mV of fundamental. Splitting the output's fundamental (held bench, `hrr1_carried`, `hrr1_made`) showed that nearly all of it was left there by the trim on purpose, to cancel the fundamental that the output stage makes itself at 27 C and 1.2 V (22 to 23 dB under 3fo), which the stage no longer makes at 85 C and 1.08 V (37 to 40 dB under). See attempt 5.
+- The cascodes and tails do not both fit at 1.08 V. Over the LO cycle the cascodes sit 18 to 50 mV and the tails 25 to 52 mV inside triode at 1.08 V, because the pairs' common source leaves 200 to 280 mV under it. The reference sees the same drops, so the leg-to-reference ratio still holds within 0.978 to 1.010 over the corners (design review, second reading of the changed plan).
