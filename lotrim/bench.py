@@ -18,10 +18,11 @@ def say(name, value):
 
 
 class Trim:
-    """The trim procedure at one corner: basis, solve, verify and at most two refinements."""
+    """The trim procedure at one corner: basis, solve, verify and refinements, two unless told."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, refinements=REFINEMENTS):
         self.corner = corner
+        self.refinements = refinements
         self.transients = 0
         self.seconds = 0.0
         self.drift = 0.0
@@ -91,17 +92,18 @@ class Trim:
         # Verify, then solve again around the verified code while that moves it. The first
         # refinement nulls the summing node. Once two runs near the null are known, each later one
         # nulls the output instead, which also holds the fundamental that the output stage makes
-        # from 2fo and 3fo.
+        # from 3fo and 5fo. The output's gain comes from the latest run whose summing node lies an
+        # LSB or more from the last one's, since two runs an LSB apart or at one code do not give it.
         tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
-        for step in range(REFINEMENTS):
+        for step in range(self.refinements):
             latest_codes, latest = tried[-1]
             codes = dict(latest_codes)
             for path in PATHS:
                 _, main_vector, second_vector = self.basis[path]
                 code = (latest_codes[MAIN[path]], latest_codes[SECOND[path]])
                 target = 0j
-                if len(tried) > 1:
-                    earlier = tried[-2][1]
+                earlier = distant_run(tried, path, abs(main_vector))
+                if earlier is not None:
                     target = solve.output_null(earlier["residual"][path], earlier["output"][path],
                                                latest["residual"][path], latest["output"][path], abs(main_vector))
                 residual = latest["residual"][path] - target
@@ -131,6 +133,16 @@ class Trim:
             say(f"raw_sum_hrr1_{path}_db", self.raw[path]["sum_hrr1_db"])
             feedthrough, main_vector, second_vector = self.basis[path]
             say(f"feedthrough_{path}_lsb", abs(feedthrough) / abs(main_vector) if abs(main_vector) else float("inf"))
+
+
+def distant_run(tried, path, floor):
+    """The result of the latest run before the last whose summing-node residual on this path lies at
+    least floor from the last one's, or None; tried holds (codes, result) in the order run."""
+    latest = tried[-1][1]["residual"][path]
+    for _, result in reversed(tried[:-1]):
+        if abs(result["residual"][path] - latest) >= floor:
+            return result
+    return None
 
 
 def print_figures(result, suffix=""):

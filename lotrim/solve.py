@@ -59,7 +59,7 @@ def output_null(sum_a, out_a, sum_b, out_b, floor):
     """The summing-node residual at which the output's fundamental is null, from two runs.
 
     The output's fundamental is gain * sum + made: the output stage's gain at fo on the summing
-    node's residual, plus the fundamental that the stage makes itself from 2fo and 3fo. Two runs
+    node's residual, plus the fundamental that the stage makes itself from 3fo and 5fo. Two runs
     at different codes give both. Where their summing-node residuals differ by less than floor,
     the gain is not known and the target stays at zero.
     """

@@ -42,3 +42,20 @@ def test_every_bench_prints_its_figures(monkeypatch, capsys, name):
     assert float(printed["settle_lsb"]) == 0.0
     assert float(printed["hrr1_db"]) > 25
     assert float(printed["phase_err_deg"]) < 1e-6
+
+
+def test_output_null_takes_the_latest_run_an_lsb_away():
+    def run(name, residual_i, residual_q):
+        return ({}, {"name": name, "residual": {"i": residual_i, "q": residual_q}})
+
+    # path I stood in the last run and path Q moved by less than an LSB
+    tried = [run("verify", 8e-3, 9e-3j), run("refine1", 3e-3, 2e-3j), run("refine2", 1.5e-3j, 0.8e-3j),
+             run("refine3", 1.5e-3j, 0.2e-3j)]
+    assert bench.distant_run(tried, "i", 1e-3)["name"] == "refine1"
+    assert bench.distant_run(tried, "q", 1e-3)["name"] == "refine1"
+    # and the other way round
+    tried[-1] = run("refine3", 0.2e-3j, 1.2e-3)
+    assert bench.distant_run(tried, "i", 1e-3)["name"] == "refine2"
+    assert bench.distant_run(tried, "q", 1e-3)["name"] == "refine2"
+    assert bench.distant_run(tried[:1], "i", 1e-3) is None
+    assert bench.distant_run(tried, "i", 1.0) is None
