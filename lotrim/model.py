@@ -8,21 +8,31 @@ import sys
 import numpy as np
 
 from . import deck, figures, solve, spectrum
-from .bench import PATHS, REFINEMENTS, TRIM_FREQUENCY, Trim, say
+from .bench import PATHS, TRIM_FREQUENCY, Trim, say
 from .deck import MAIN, SECOND, Run, Segment
 
 SOURCE = deck.ROOT / "model" / "tripler.va"
 
-LEVELS_DBM = (-6.0, 0.0, 6.0)          # LO available power of the fit runs
-DRIVE_SCALES = (0.1, 0.3, 0.6, 1.0, 2.0)  # summing-node waveform against its trimmed size at 0 dBm
-TONE_SHARE = 0.05                      # fundamental test tone against the summing node's 3fo
+LEVELS_DBM = (-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0)  # LO available power of the fit runs
+STEPPED_DBM = (-6.0, 0.0, 6.0)         # fit runs that also step the code
+COMPARED_DBM = (-6.0, -3.0, 0.0, 3.0, 6.0)  # levels at which the model meets the transistors at the held code
+TONE_SHARE = 0.1                       # fundamental test tone against the drive's 3fo
 EXTRA_LOAD = 50e-15                    # second output load of the stage runs, beside the bench's own
+MODEL_REFINEMENTS = 4                  # the model's runs take seconds
+MODEL_STEPS_PER_PERIOD = 512           # largest transient step of the model's runs
+TRANSISTOR_REFINEMENTS = 5             # the product's trim stops after two
 STAGE_FIRST_SETTLE = 8                 # LO periods
 STAGE_STEP_SETTLE = 4
-STAGE_HARMONICS = (2, 3, 4, 5)
+STAGE_HARMONICS = tuple(range(1, 10))
 STAGE_COMMON_HARMONICS = (2, 4)
 STAGE_COMMON_MODE = 0.5                # V on the summing node; the stage is AC-coupled
-PHASORS = ("feed", "main1", "second1", "core3", "main3", "second3", "core2", "common2")
+ORDERS = (1, 3, 5)                     # summing-node harmonics that move with the code
+TUNER_AXES = ("main", "second")
+SIDES = {"above": 1, "below": -1}      # code steps of the tuner's vectors about the held code, LSB
+VECTORS = tuple(f"{axis}{order}_{side}" for axis in TUNER_AXES for order in ORDERS for side in SIDES)
+PHASORS = ("sum1", "sum2", "sum3", "sum5") + VECTORS
+STAGE_NAMES = ("gain1", "gain2", "gain3", "made")
+LEVEL_POINTS = len(LEVELS_DBM)
 PINS = ("VDD VSS EN LOIP LOIN LOQP LOQN OUTIP OUTIN OUTQP OUTQN "
         + " ".join(f"{prefix}{bit}" for prefix in ("CII", "CIQ", "CQI", "CQQ") for bit in range(6, -1, -1)))
 MODEL_PROBES = [("out_i", "v(outip)-v(outin)"), ("out_q", "v(outqp)-v(outqn)"),
@@ -61,7 +71,7 @@ def polar_series(values):
 
 
 def line(x, points, values):
-    """Piecewise linear through (points, values), continued along the end segments (tripler.va's line3 and line5)."""
+    """Piecewise linear through (points, values), continued along the end segments (tripler.va's line7)."""
     points, values = list(points), list(values)
     if len(points) != len(values) or len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
         raise FitError("interpolation points must rise and match their values")
@@ -70,15 +80,52 @@ def line(x, points, values):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def summing_phasors(segments, path):
-    """{name: phasor} at one path's summing node from a basis run's three segments, against the LO
-    phase. All are differential but common2, the common mode at 2fo."""
-    lo = segments[0]["lo_i"][1]
-    zero, main, second = (segment[f"sum_{path}"] for segment in segments)
-    fundamental = solve.basis(*(referred(found[1], lo, 1) for found in (zero, main, second)))
-    third = solve.basis(*(referred(found[3], lo, 3) for found in (zero, main, second)))
-    common = referred(segments[0][f"common_{path}"][2], lo, 2)
-    return dict(zip(PHASORS, (*fundamental, *third, referred(zero[2], lo, 2), common)))
+def held_phasors(segment, path):
+    """{name: phasor} of the differential harmonics sum1, sum2, sum3 and sum5 at one path's summing
+    node, against the LO phase."""
+    lo = segment["lo_i"][1]
+    return {f"sum{order}": referred(segment[f"sum_{path}"][order], lo, order) for order in (1, 2, 3, 5)}
+
+
+def fit_steps(codes):
+    """[(axis, side, {path: step})] of a fit run's stepped segments; a step that would pass full
+    scale is None."""
+    found = []
+    for axis, keys in zip(TUNER_AXES, (MAIN, SECOND)):
+        for side, step in SIDES.items():
+            found.append((axis, side, {path: step if abs(codes[keys[path]] + step) <= solve.FULL_SCALE else None
+                                       for path in PATHS}))
+    return found
+
+
+def summing_phasors(segments, path, steps):
+    """{name: phasor} at one path's summing node from a fit run: the held code, then one segment per
+    entry of steps = [(axis, side, step)], each with the code stepped by step LSB on that axis.
+
+    Beside held_phasors, each vector is the change of fo, 3fo or 5fo per LSB from the held code
+    toward higher codes (above) or lower ones (below). A side whose step is None takes the other
+    side's vector.
+    """
+    if len(segments) != len(steps) + 1:
+        raise FitError(f"a fit run of {len(steps)} steps has {len(segments)} segments")
+    found = held_phasors(segments[0], path)
+    for segment, (axis, side, step) in zip(segments[1:], steps):
+        if step is None:
+            continue
+        if step * SIDES[side] <= 0:
+            raise FitError(f"a step of {step} LSB does not go {side} the held code")
+        stepped = held_phasors(segment, path)
+        for order in ORDERS:
+            found[f"{axis}{order}_{side}"] = (stepped[f"sum{order}"] - found[f"sum{order}"]) / step
+    for axis in TUNER_AXES:
+        for order in ORDERS:
+            names = [f"{axis}{order}_{side}" for side in SIDES]
+            known = [name for name in names if name in found]
+            if not known:
+                raise FitError(f"path {path} has no step on its {axis} axis")
+            for name in names:
+                found.setdefault(name, found[known[0]])
+    return found
 
 
 def pin_amplitude(segment):
@@ -111,20 +158,27 @@ def own_load(out_a, out_b, load_a, load_b, frequency, order=3):
     return admittance.real, admittance.imag / omega
 
 
-def stage_point(plus, minus, drive, common, tone):
-    """Gains at fo, 2fo and 3fo and the made fundamental from the two tone signs at one drive.
+def mix(third, fifth):
+    """The phasor that the stage's own fundamental follows: 2 x 3fo - 5fo, per volt of 5fo."""
+    if not abs(third):
+        raise FitError("the summing node carries no 3fo")
+    return (third / abs(third)) ** 2 * np.conj(fifth)
 
-    plus and minus are the output phasors with the tone at +tone and -tone, drive the summing
-    node's differential phasors (fo unused) and common its common mode at 2fo. The stage makes
-    its own fundamental mostly from 3fo and the common-mode 2fo, so the made term is per volt of
-    that common mode and referred to the angle of S3 conj(S2 common).
+
+def stage_point(base, along, across, drive, tone):
+    """Gains at fo, 2fo and 3fo and the made fundamental of the output stage at one drive.
+
+    base, along and across are the output phasors with the drive alone, with a fundamental tone
+    added, and with the tone turned by +90 deg. drive holds the summing node's phasors by order.
+    The stage's fo response to a tone is g t + h conj(t), so the two tones separate the gain g
+    from the part that follows the tone's conjugate. The fundamental that the stage makes itself
+    comes mostly from 2 x 3fo - 5fo, so it is kept per volt of 5fo at the angle of mix().
     """
-    if not abs(tone) or not abs(drive[2]) or not abs(drive[3]) or not abs(common):
-        raise FitError("a stage drive has no tone, 2fo or 3fo")
-    mix = drive[3] * np.conj(common)
-    made = (plus[1] + minus[1]) / 2 / (mix / abs(drive[3]))
-    return {"gain1": (plus[1] - minus[1]) / (2 * tone), "gain2": (plus[2] + minus[2]) / 2 / drive[2],
-            "gain3": (plus[3] + minus[3]) / 2 / drive[3], "made": made}
+    if not abs(tone) or not abs(drive[2]) or not abs(drive[3]) or not abs(drive[5]):
+        raise FitError("a stage drive has no tone, 2fo, 3fo or 5fo")
+    gain1 = ((along[1] - base[1]) - 1j * (across[1] - base[1])) / (2 * tone)
+    return {"gain1": gain1, "gain2": base[2] / drive[2], "gain3": base[3] / drive[3],
+            "made": (base[1] - gain1 * drive[1]) / mix(drive[3], drive[5])}
 
 
 # MODEL EQUATIONS
@@ -132,58 +186,72 @@ def stage_point(plus, minus, drive, common, tone):
 
 def evaluate(parameters, path, main_code, second_code, amplitude):
     """Differential output phasors [0, fo, 2fo, 3fo] of one path at a code and LO amplitude per pin."""
-    level = min(max(20 * math.log10(amplitude), parameters["level0"] - 20), parameters["level2"] + 10)
-    levels = [parameters[f"level{index}"] for index in range(3)]
+    last = LEVEL_POINTS - 1
+    level = min(max(20 * math.log10(amplitude), parameters["level0"] - 20), parameters[f"level{last}"] + 10)
+    levels = [parameters[f"level{index}"] for index in range(LEVEL_POINTS)]
 
     def phasor(name):
-        decibels = line(level, levels, [parameters[f"{path}_{name}_db{index}"] for index in range(3)])
-        degrees = line(level, levels, [parameters[f"{path}_{name}_deg{index}"] for index in range(3)])
+        decibels = line(level, levels, [parameters[f"{name}_db{index}"] for index in range(LEVEL_POINTS)])
+        degrees = line(level, levels, [parameters[f"{name}_deg{index}"] for index in range(LEVEL_POINTS)])
         return 10 ** (decibels / 20) * cmath.exp(1j * math.radians(degrees))
 
-    values = {name: phasor(name) for name in PHASORS}
-    s1 = values["feed"] + main_code * values["main1"] + second_code * values["second1"]
-    s3 = values["core3"] + main_code * values["main3"] + second_code * values["second3"]
-    s2 = values["core2"]
-    drive = max(20 * math.log10(abs(s3)), parameters["drive0"])
-    drives = [parameters[f"drive{index}"] for index in range(5)]
-
-    def gain(name):
-        decibels = line(drive, drives, [parameters[f"{name}_db{index}"] for index in range(5)])
-        degrees = line(drive, drives, [parameters[f"{name}_deg{index}"] for index in range(5)])
-        return 10 ** (decibels / 20) * cmath.exp(1j * math.radians(degrees))
-
-    mix = s3 * np.conj(values["common2"]) / abs(s3)
-    return [0j, gain("gain1") * s1 + gain("made") * mix, gain("gain2") * s2, gain("gain3") * s3]
+    values = {name: phasor(f"{path}_{name}") for name in PHASORS}
+    main = main_code - parameters[f"{path}_main_ref"]
+    second = second_code - parameters[f"{path}_second_ref"]
+    main_side, second_side = ("above" if offset >= 0 else "below" for offset in (main, second))
+    s1, s3, s5 = (values[f"sum{order}"] + main * values[f"main{order}_{main_side}"]
+                  + second * values[f"second{order}_{second_side}"] for order in ORDERS)
+    gain = {name: phasor(name) for name in STAGE_NAMES}
+    return [0j, gain["gain1"] * s1 + gain["made"] * mix(s3, s5), gain["gain2"] * values["sum2"], gain["gain3"] * s3]
 
 
 # FITTING
 
 def fit_levels(bases):
-    """Parameters of both paths' summing nodes from {pin amplitude: {path: phasors}} at rising levels."""
+    """Parameters of both paths' summing nodes from {pin amplitude: {path: phasors}} at rising levels.
+
+    Every level gives the held code's harmonics, and some also the tuner's vectors. At the others
+    the vectors are interpolated in dB and degrees along the level.
+    """
     amplitudes = sorted(bases)
-    if len(amplitudes) != 3:
-        raise FitError(f"the model takes three LO levels, got {len(amplitudes)}")
-    parameters = {f"level{index}": 20 * math.log10(amplitude) for index, amplitude in enumerate(amplitudes)}
-    if any(parameters[f"level{index + 1}"] - parameters[f"level{index}"] < 0.5 for index in range(2)):
+    if len(amplitudes) != LEVEL_POINTS:
+        raise FitError(f"the model takes {LEVEL_POINTS} LO levels, got {len(amplitudes)}")
+    levels = [20 * math.log10(amplitude) for amplitude in amplitudes]
+    parameters = {f"level{index}": level for index, level in enumerate(levels)}
+    if any(later - earlier < 0.5 for earlier, later in zip(levels, levels[1:])):
         raise FitError("the LO levels at the pins are less than 0.5 dB apart")
     for path in PATHS:
+        stepped = [index for index, amplitude in enumerate(amplitudes) if VECTORS[0] in bases[amplitude][path]]
+        if len(stepped) < 2:
+            raise FitError(f"path {path} has the tuner's vectors at {len(stepped)} levels, where two or more are needed")
         for name in PHASORS:
-            decibels, degrees = polar_series(bases[amplitude][path][name] for amplitude in amplitudes)
-            for index in range(3):
+            if name.startswith("sum"):
+                decibels, degrees = polar_series(bases[amplitude][path][name] for amplitude in amplitudes)
+            else:
+                known = [levels[index] for index in stepped]
+                known_db, known_deg = polar_series(bases[amplitudes[index]][path][name] for index in stepped)
+                decibels = [line(level, known, known_db) for level in levels]
+                degrees = [line(level, known, known_deg) for level in levels]
+            for index in range(LEVEL_POINTS):
                 parameters[f"{path}_{name}_db{index}"] = decibels[index]
                 parameters[f"{path}_{name}_deg{index}"] = degrees[index]
     return parameters
 
 
+def fit_references(codes):
+    """The held code of each path, about which its tuner vectors were fitted."""
+    return {f"{path}_{axis}_ref": float(codes[key[path]]) for path in PATHS
+            for axis, key in (("main", MAIN), ("second", SECOND))}
+
+
 def fit_stage(points):
-    """Parameters of the output stage from [(summing-node 3fo in volts, stage_point)] at rising drive."""
-    points = sorted(points, key=lambda point: point[0])
-    if len(points) != 5:
-        raise FitError(f"the model takes five stage drives, got {len(points)}")
-    parameters = {f"drive{index}": 20 * math.log10(size) for index, (size, _) in enumerate(points)}
-    for name in ("gain1", "gain2", "gain3", "made"):
-        decibels, degrees = polar_series(point[name] for _, point in points)
-        for index in range(5):
+    """Parameters of the output stage from its stage_point at each LO level, in rising order."""
+    if len(points) != LEVEL_POINTS:
+        raise FitError(f"the model takes the stage at {LEVEL_POINTS} LO levels, got {len(points)}")
+    parameters = {}
+    for name in STAGE_NAMES:
+        decibels, degrees = polar_series(point[name] for point in points)
+        for index in range(LEVEL_POINTS):
             parameters[f"{name}_db{index}"] = decibels[index]
             parameters[f"{name}_deg{index}"] = degrees[index]
     return parameters
@@ -208,11 +276,49 @@ def compile_model(folder):
     return target
 
 
+# COMPARISON WITH THE TRANSISTORS
+
+def code_error(model_codes, transistor_codes):
+    """(main, second): the larger |model code - transistor code| of the two paths on each axis, in LSB."""
+    try:
+        return tuple(max(abs(model_codes[axes[path]] - transistor_codes[axes[path]]) for path in PATHS)
+                     for axes in (MAIN, SECOND))
+    except KeyError as missing:
+        raise FitError(f"no code for axis {missing}") from None
+
+
+def fundamental_error(model_found, transistor_found):
+    """Worst of the two paths' |model fo - transistor fo| at the output, in dB re the transistors' 3fo.
+
+    Both outputs are referred to their own LO phase at the pins, since the model's pin load is
+    fitted, not drawn.
+    """
+    worst = -math.inf
+    for path in PATHS:
+        try:
+            model_out, model_lo = model_found[f"out_{path}"], model_found["lo_i"][1]
+            transistor_out, transistor_lo = transistor_found[f"out_{path}"], transistor_found["lo_i"][1]
+        except (KeyError, IndexError, TypeError):
+            raise FitError(f"a comparison run gives no output or LO phasor of path {path}") from None
+        third = abs(transistor_out[3])
+        values = [model_out[1], model_out[3], transistor_out[1], transistor_out[3], model_lo, transistor_lo]
+        if not all(cmath.isfinite(value) for value in values) or not third:
+            raise FitError(f"path {path} of a comparison run has no finite 3fo")
+        difference = referred(model_out[1], model_lo, 1) - referred(transistor_out[1], transistor_lo, 1)
+        worst = max(worst, 20 * math.log10(abs(difference) / third) if abs(difference) else FLOOR_DB)
+    return worst
+
+
+def label(dbm):
+    """Printed name of a level: m10 for -10 dBm, p0 for 0 dBm, p6 for +6 dBm."""
+    return f"{'m' if dbm < 0 else 'p'}{abs(dbm):g}"
+
+
 # DECKS
 
-def control(run, probes, table, saved, osdi=None):
+def control(run, probes, table, saved, osdi=None, steps=deck.STEPS_PER_PERIOD):
     period = 1.0 / run.frequency
-    step = period / deck.STEPS_PER_PERIOD
+    step = period / steps
     lines = [".options method=gear reltol=1e-4",
              f".tran {step:.4g} {run.stop + step:.9g} 0 {step:.4g}",
              ".save " + " ".join(saved), ".control"]
@@ -231,17 +337,20 @@ def transistor_text(run, corner, table):
 
 
 def model_text(run, corner, osdi, include, table):
+    """The tripler bench around the compiled model. Its step is an eighth of the transistors' own: the
+    model's smooth output lets ngspice take every largest step, and gear then loses 2% of 3fo on
+    the output capacitance at 64 steps a period."""
     lines = [f"tripler model {run.name}", corner.header.rstrip(), f'.include "{include}"', deck.instance()]
     lines += deck.sources(run, corner.vdd)
     saved = [f"v({node})" for node in ("outip", "outin", "outqp", "outqn", "loip", "loin", "loqp", "loqn")] + ["i(vdd)"]
-    return "\n".join(lines + control(run, MODEL_PROBES, table, saved, osdi)) + "\n"
+    return "\n".join(lines + control(run, MODEL_PROBES, table, saved, osdi, MODEL_STEPS_PER_PERIOD)) + "\n"
 
 
-def stage_text(run, corner, drives, table):
-    """The output stage and its bias, driven on the summing node with (scale, tone) per segment.
+def stage_text(run, corner, waveforms, table):
+    """The output stage and its bias, driven on the summing node with one waveform per segment.
 
-    drives holds the differential and common-mode phasors by harmonic order, which the scale
-    multiplies, and the fundamental tone of each segment.
+    Each waveform holds the differential and common-mode phasors by harmonic order. Every
+    harmonic's real and imaginary parts step with real edges at each segment's start.
     """
     frequency = run.frequency
     lines = [f"tripler model {run.name}", corner.header.rstrip(), f'.include "{corner.netlist}"',
@@ -259,23 +368,23 @@ def stage_text(run, corner, drives, table):
             lines.append(f"C{name}{side} out{name}_{side} 0 {deck.LOAD_FARADS + extra:g}")
 
     # Summing-node drive
-    # The scale and the tone step with real edges at each segment's start.
     starts = [0.0] + [segment.end for segment in run.segments[:-1]]
-    controls = {"scale": [scale for scale, _ in drives["segments"]],
-                "tone_re": [tone.real for _, tone in drives["segments"]],
-                "tone_im": [tone.imag for _, tone in drives["segments"]]}
-    for node, values in controls.items():
-        points = [f"0 {values[0]:.6g}"]
-        for start, before, after in zip(starts[1:], values, values[1:]):
-            points += [f"{start:.6g} {before:.6g}", f"{start + deck.CODE_EDGE:.6g} {after:.6g}"]
-        lines.append(f"V{node} {node} 0 PWL({' '.join(points)})")
-    def wave(phasors):
-        return " + ".join(f"{abs(value):.6g} * cos({order} * 2 * pi * {frequency:.9g} * time + {cmath.phase(value):.6g})"
-                          for order, value in phasors.items())
-
-    lines.append(f"Bdrive drive 0 V = v(scale) * ({wave(drives['differential'])})"
-                 f" + v(tone_re) * cos(2 * pi * {frequency:.9g} * time) - v(tone_im) * sin(2 * pi * {frequency:.9g} * time)")
-    lines.append(f"Bcommon common 0 V = v(scale) * ({wave(drives['common'])})")
+    terms = {}
+    for kind, orders in (("differential", STAGE_HARMONICS), ("common", STAGE_COMMON_HARMONICS)):
+        terms[kind] = []
+        for order in orders:
+            for part, value in (("re", lambda phasor: phasor.real), ("im", lambda phasor: phasor.imag)):
+                node = f"{kind[0]}{order}_{part}"
+                values = [value(complex(waveform[kind].get(order, 0j))) for waveform in waveforms]
+                points = [f"0 {values[0]:.6g}"]
+                for start, before, after in zip(starts[1:], values, values[1:]):
+                    if before != after:
+                        points += [f"{start:.6g} {before:.6g}", f"{start + deck.CODE_EDGE:.6g} {after:.6g}"]
+                lines.append(f"V{node} {node} 0 PWL({' '.join(points)})")
+            angle = f"{order} * 2 * pi * {frequency:.9g} * time"
+            terms[kind].append(f"v({kind[0]}{order}_re) * cos({angle}) - v({kind[0]}{order}_im) * sin({angle})")
+    lines.append(f"Bdrive drive 0 V = {' + '.join(terms['differential'])}")
+    lines.append(f"Bcommon common 0 V = {' + '.join(terms['common'])}")
     lines.append(f"Bs_p s_p 0 V = {STAGE_COMMON_MODE:g} + v(common) + 0.5 * v(drive)")
     lines.append(f"Bs_n s_n 0 V = {STAGE_COMMON_MODE:g} + v(common) - 0.5 * v(drive)")
 
@@ -288,8 +397,9 @@ def stage_text(run, corner, drives, table):
 class ModelBench:
     def __init__(self, corner):
         self.corner = corner
-        self.transistor = Trim(corner)
+        self.transistor = Trim(corner, TRANSISTOR_REFINEMENTS)
         self.transients = {"transistor": 0, "stage": 0, "model": 0}
+        self.held = {}
 
     def run(self, kind, run, text, probes):
         table = self.corner.folder / f"{run.name}.txt"
@@ -300,66 +410,87 @@ class ModelBench:
         names = [name for name, _ in probes]
         return [spectrum.measure(found, names, run.frequency, deck.PERIODS, segment.end) for segment in run.segments]
 
+    def transistor_run(self, segments, name, dbm):
+        run = Run(TRIM_FREQUENCY, segments, name, deck.LO_AMPLITUDE * 10 ** (dbm / 20))
+        return self.run("transistor", run, lambda table: transistor_text(run, self.corner, table), deck.PROBES + COMMON_PROBES)
+
     # Transistor block runs
 
-    def basis(self, dbm):
-        """Both paths' summing-node phasors and the pin figures at one LO level, on the transistors."""
-        zero = {}
-        main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
-        second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
-        segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
-                    Segment(second, deck.STEP_SETTLE_PERIODS)]
-        amplitude = deck.LO_AMPLITUDE * 10 ** (dbm / 20)
-        run = Run(TRIM_FREQUENCY, segments, f"fit_basis_{dbm:+.0f}dbm".replace("+", "p").replace("-", "m"), amplitude)
-        found = self.run("transistor", run, lambda table: transistor_text(run, self.corner, table), deck.PROBES + COMMON_PROBES)
-        return amplitude, found
+    def fit_run(self, codes, steps, dbm):
+        """The held code, then each step of fit_steps, at one LO level."""
+        segments = [Segment(codes, deck.FIRST_SETTLE_PERIODS)]
+        for axis, _, step in steps:
+            stepped = dict(codes)
+            for path in PATHS:
+                key = (MAIN if axis == "main" else SECOND)[path]
+                stepped[key] += step[path] or 0
+            segments.append(Segment(stepped, deck.STEP_SETTLE_PERIODS))
+        found = self.transistor_run(segments, f"fit_{label(dbm)}dbm", dbm)
+        self.held[dbm] = found[0]
+        return found
 
-    def stage(self, nominal):
-        """Stage points at every drive scale, and its own output load, from the summing-node phasors of path I."""
-        code = solve.solve(nominal["feed"], nominal["main1"], nominal["second1"])
-        third = nominal["core3"] + code[0] * nominal["main3"] + code[1] * nominal["second3"]
-        phasors = dict(nominal["harmonics"])
-        phasors[3] = third
-        tone_angle = cmath.exp(1j * cmath.phase(nominal["feed"]))
-        drives = {"differential": phasors, "common": nominal["common"], "segments": []}
-        segments = []
-        for scale in DRIVE_SCALES:
-            for sign in (1, -1):
-                drives["segments"].append((scale, sign * TONE_SHARE * scale * abs(third) * tone_angle))
+    def held_run(self, codes, dbm):
+        """The transistors at the held code at one LO level."""
+        return self.transistor_run([Segment(codes, deck.FIRST_SETTLE_PERIODS)], f"held_{label(dbm)}dbm", dbm)[0]
+
+    def compare_run(self, codes, dbm):
+        """The transistors at the held code at one LO level, from the fit's own run where it made one there."""
+        if dbm not in self.held:
+            self.held[dbm] = self.held_run(codes, dbm)
+        return self.held[dbm]
+
+    def stage(self, waveforms):
+        """Stage points at every LO level, and its own output load at 0 dBm, from path I's summing node.
+
+        waveforms holds the held code's summing-node phasors by LO level. The stage is driven with
+        each of them alone and with two tones.
+        """
+        levels = sorted(waveforms)
+        segments, driven = [], []
+        for dbm in levels:
+            drive = waveforms[dbm]["differential"]
+            heading = drive[1] / abs(drive[1]) if abs(drive[1]) else 1
+            tone = TONE_SHARE * abs(drive[3]) * heading
+            for added in (0j, tone, 1j * tone):
+                driven.append({"differential": {**drive, 1: drive[1] + added}, "common": waveforms[dbm]["common"]})
                 segments.append(Segment({}, STAGE_STEP_SETTLE if segments else STAGE_FIRST_SETTLE))
         run = Run(TRIM_FREQUENCY, segments, "fit_stage")
-        found = self.run("stage", run, lambda table: stage_text(run, self.corner, drives, table), STAGE_PROBES)
+        found = self.run("stage", run, lambda table: stage_text(run, self.corner, driven, table), STAGE_PROBES)
 
         points = []
-        for index, scale in enumerate(DRIVE_SCALES):
-            plus, minus = found[2 * index], found[2 * index + 1]
-            drive = {order: scale * phasors[order] for order in (2, 3)}
-            points.append((scale * abs(third), stage_point(plus["out_a"], minus["out_a"], drive,
-                                                           scale * nominal["common"][2], drives["segments"][2 * index][1])))
-            if scale == 1.0:
-                nominal_found = plus
-        g_out, c_out = own_load(nominal_found["out_a"][3], nominal_found["out_b"][3], deck.LOAD_FARADS,
+        for index, dbm in enumerate(levels):
+            base, along, across = (found[3 * index + offset]["out_a"] for offset in range(3))
+            drive = waveforms[dbm]["differential"]
+            points.append(stage_point(base, along, across, drive, driven[3 * index + 1]["differential"][1] - drive[1]))
+        nominal = found[3 * levels.index(0.0)]
+        g_out, c_out = own_load(nominal["out_a"][3], nominal["out_b"][3], deck.LOAD_FARADS,
                                 deck.LOAD_FARADS + EXTRA_LOAD, TRIM_FREQUENCY)
-        side_dc = nominal_found["side_a"][0].real
         parameters = fit_stage(points)
         parameters.update(g_out=g_out, c_out=c_out, c_fit=deck.LOAD_FARADS,
-                          i_out=max(self.corner.vdd - side_dc, 0.0) * g_out)
+                          i_out=max(self.corner.vdd - nominal["side_a"][0].real, 0.0) * g_out)
         return parameters
 
-    def fit(self):
-        bases, nominal, supply = {}, None, 0.0
+    def fit(self, codes):
+        """Every parameter from block runs about the transistors' trimmed codes."""
+        steps = fit_steps(codes)
+        bases, waveforms = {}, {}
         for dbm in LEVELS_DBM:
-            amplitude, found = self.basis(dbm)
-            at_pins = pin_amplitude(found[0])
-            bases[at_pins] = {path: summing_phasors(found, path) for path in PATHS}
+            if dbm in STEPPED_DBM:
+                found = self.fit_run(codes, steps, dbm)
+                held = found[0]
+                phasors = {path: summing_phasors(found, path, [(axis, side, step[path]) for axis, side, step in steps])
+                           for path in PATHS}
+            else:
+                held = self.held[dbm] = self.held_run(codes, dbm)
+                phasors = {path: held_phasors(held, path) for path in PATHS}
+            bases[pin_amplitude(held)] = phasors
+            lo = held["lo_i"][1]
+            waveforms[dbm] = {"differential": {order: referred(held["sum_i"][order], lo, order) for order in STAGE_HARMONICS},
+                              "common": {order: referred(held["common_i"][order], lo, order) for order in STAGE_COMMON_HARMONICS}}
             if dbm == 0.0:
-                nominal = dict(bases[at_pins]["i"])
-                lo = found[0]["lo_i"][1]
-                nominal["harmonics"] = {order: referred(found[0]["sum_i"][order], lo, order) for order in STAGE_HARMONICS}
-                nominal["common"] = {order: referred(found[0]["common_i"][order], lo, order) for order in STAGE_COMMON_HARMONICS}
-                g_in, c_in = pin_admittance(lo, amplitude, TRIM_FREQUENCY)
-                supply = found[0]["supply"][0].real
-        parameters = {"f_fit": TRIM_FREQUENCY, **fit_levels(bases), **self.stage(nominal)}
+                g_in, c_in = pin_admittance(lo, deck.LO_AMPLITUDE, TRIM_FREQUENCY)
+                supply = held["supply"][0].real
+        parameters = {"f_fit": TRIM_FREQUENCY, **fit_levels(bases), **fit_references(codes), **self.stage(waveforms)}
         parameters.update(g_in=max(g_in, 0.0), c_in=max(c_in, 0.0),
                           i_rest=max(supply - 4 * parameters["i_out"], 0.0))
         return parameters
@@ -378,6 +509,12 @@ class ModelBench:
 
     def model_run(self, run):
         return self.run("model", run, lambda table: model_text(run, self.corner, self.osdi, self.include, table), MODEL_PROBES)
+
+    def model_held(self, codes, dbm):
+        """The model's phasors at a code and LO level."""
+        run = Run(TRIM_FREQUENCY, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], f"model_{label(dbm)}dbm",
+                  deck.LO_AMPLITUDE * 10 ** (dbm / 20))
+        return self.model_run(run)[0]
 
     def model_measure(self, codes, name):
         found = self.model_run(Run(TRIM_FREQUENCY, [Segment(codes, deck.FIRST_SETTLE_PERIODS)], name))[0]
@@ -401,7 +538,7 @@ class ModelBench:
             self.clamped += solved[0][1] + solved[1][1]
 
         tried = [(dict(codes), self.model_measure(codes, "model_verify"))]
-        for step in range(REFINEMENTS):
+        for step in range(MODEL_REFINEMENTS):
             latest_codes, latest = tried[-1]
             codes = dict(latest_codes)
             for path in PATHS:
@@ -432,24 +569,37 @@ def gain_error(model_result, transistor_result):
 
 def model(corner):
     bench = ModelBench(corner)
-    parameters = bench.fit()
-    bench.write_model(parameters)
+    trimmed, trimmed_result = bench.transistor.run()
+    bench.write_model(bench.fit(trimmed))
     codes, result = bench.model_trim()
-    check = bench.transistor.measure(codes, TRIM_FREQUENCY, "transistor_check")
+    if codes == trimmed:
+        check = trimmed_result
+    else:
+        check = bench.transistor.measure(codes, TRIM_FREQUENCY, "transistor_check")
+    errors = {dbm: fundamental_error(bench.model_held(trimmed, dbm), bench.compare_run(trimmed, dbm))
+              for dbm in COMPARED_DBM}
     bench.transients["transistor"] += bench.transistor.transients
 
     for (path, axis), prefix in deck.AXES.items():
         say(f"code_{prefix[1:]}", codes[(path, axis)])
+        say(f"transistor_code_{prefix[1:]}", trimmed[(path, axis)])
+    main_error, second_error = code_error(codes, trimmed)
+    say("code_error_main_lsb", main_error)
+    say("code_error_second_lsb", second_error)
     say("codes_clamped", bench.clamped)
     say("gain_err_db", gain_error(result, check))
     say("hrr1_db", result["hrr1_db"])
     say("model_gain_db", result["gain_db"])
     say("transistor_gain_db", check["gain_db"])
     say("transistor_hrr1_db", check["hrr1_db"])
+    say("transistor_trim_hrr1_db", trimmed_result["hrr1_db"])
     say("model_phase_err_deg", result["phase_err_deg"])
     say("transistor_phase_err_deg", check["phase_err_deg"])
     say("model_hrr2_db", result["hrr2_db"])
     say("transistor_hrr2_db", check["hrr2_db"])
+    for dbm, error in errors.items():
+        say(f"fund_error_{label(dbm)}_db", error)
+    say("level_fund_error_db", max(errors.values()))
     for kind, count in bench.transients.items():
         say(f"{kind}_transients", count)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
