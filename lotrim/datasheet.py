@@ -13,7 +13,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import deck, figures, records, spectrum
+from . import deck, figures, model, records, spectrum
 from .bench import BAND, TRIM_FREQUENCY
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -493,9 +493,9 @@ def model_section(configuration):
         return "## Model agreement\n\nThe model rows were not measured in this run."
     return "\n\n".join([
         "## Model agreement",
-        "The Verilog-A model takes its vectors from block runs at each corner, trims itself, and is compared with "
-        f"the transistors at the same code ({run_name(configuration)}). The gain error is the model's gain against "
-        f"that of the {EXTRACTED_CORE}.",
+        "The Verilog-A model is fitted at each corner from block runs about the transistors' trimmed code, trims "
+        f"itself, and is compared with the transistors at its own code ({run_name(configuration)}). The gain error "
+        f"is the model's gain against that of the {EXTRACTED_CORE}.",
         corner_table(configuration, rows),
     ])
 
@@ -566,13 +566,70 @@ def signed(level):
     return f"{level:+g}" if level else "0"
 
 
-def held_levels_text(record, limit):
+def model_accuracy(configuration):
+    """{corner: the model bench's worst fundamental error at the held code, dB re 3fo}, for each corner
+    whose model runs were measured."""
+    found = {}
+    for value in configuration.values.get("model_gain", []):
+        if not value.point.conditions and not value.point.sample:
+            found[value.point.corner] = printed_figure(configuration.folder, "model", value.point, "level_fund_error_db")
+    return found
+
+
+def decided_levels(rows, limit, errors, span=(min(model.COMPARED_DBM), max(model.COMPARED_DBM))):
+    """{corner: [dBm]} of the sweep's levels inside the compared span at which the model's HRR1 stays on
+    the same side of the limit with its fundamental moved by the measured error, or None for a corner
+    whose error was not measured."""
+    bound = 10 ** (-limit / 20)
+    found = {}
+    for corner in dict.fromkeys(entry["corner"] for entry in rows):
+        if corner not in errors:
+            found[corner] = None
+            continue
+        error = 10 ** (errors[corner] / 20)
+        found[corner] = []
+        for entry in sorted((entry for entry in rows if entry["corner"] == corner), key=lambda entry: entry["pin_dbm"]):
+            fundamental = 10 ** (-entry["hrr1_db"] / 20)
+            inside = span[0] <= entry["pin_dbm"] <= span[1]
+            if inside and (fundamental + error <= bound or fundamental - error > bound):
+                found[corner].append(entry["pin_dbm"])
+    return found
+
+
+def level_ranges(levels, step=1.0):
+    """Levels in dBm as runs of neighbours: -6 to -3, 0, +2 to +6."""
+    runs = []
+    for level in sorted(levels):
+        if runs and level - runs[-1][1] <= step + 1e-9:
+            runs[-1][1] = level
+        else:
+            runs.append([level, level])
+    return ", ".join(signed(low) if low == high else f"{signed(low)} to {signed(high)}" for low, high in runs)
+
+
+def held_levels_text(record, limit, errors, source):
     generated, rows = record
-    lines = ["| Corner | LO levels with HRR1 >= " + f"{limit:g} dB, code held from 0 dBm |", "|---|---|"]
-    for corner, span in held_levels(rows, limit).items():
-        lines.append(f"| {corner} | " + (f"{signed(span[0])} to {signed(span[1])} dBm" if span else "none: missed at 0 dBm") + " |")
-    return (f"With the code trimmed at 0 dBm and held, the model keeps the HRR1 limit only over these levels "
-            f"({made_by(generated, 'make sweep-pin')}, doc/sweep-pin.csv; model):\n\n" + "\n".join(lines))
+    span = f"{signed(min(model.COMPARED_DBM))} to {signed(max(model.COMPARED_DBM))} dBm"
+    decided = decided_levels(rows, limit, errors)
+    lines = []
+    for corner, held in held_levels(rows, limit).items():
+        levels = decided[corner]
+        lines.append([corner, f"{signed(held[0])} to {signed(held[1])} dBm" if held else "none: missed at 0 dBm",
+                      number(errors[corner], "dB") if corner in errors else "not measured",
+                      "not measured" if levels is None else f"{level_ranges(levels)} dBm" if levels else "none"])
+    header = ["Corner", f"LO levels with HRR1 >= {limit:g} dB, code held from 0 dBm",
+              f"Model fundamental error, {span} (dB re 3fo)", "Levels within the model's measured accuracy"]
+    return "\n\n".join([
+        f"With the code trimmed at 0 dBm and held, the model keeps the HRR1 limit only over the levels of the second "
+        f"column ({made_by(generated, 'make sweep-pin')}, doc/sweep-pin.csv; model).",
+        f"The model bench holds the transistors' code trimmed at 0 dBm and compares the model's output fundamental with "
+        f"the transistors' at {', '.join(signed(level) for level in model.COMPARED_DBM)} dBm ({source}, model against "
+        f"{EXTRACTED_CORE}). The third column is the worst difference, in dB under the transistors' 3fo. A level is "
+        f"within the model's measured accuracy where it lies in {span} and the model's HRR1 stays on the same side of "
+        f"{limit:g} dB with its fundamental moved by that difference. Levels under {signed(min(model.COMPARED_DBM))} dBm "
+        f"are extrapolated and were not compared.",
+        table(header, lines),
+    ])
 
 
 def trim_section():
@@ -834,7 +891,7 @@ def build(signoff, out, judged=True, doc=ROOT / "doc", names=CONFIGS, about=""):
     else:
         sections.append(f"![Input-level sweep](datasheet-sweep-pin.png)\n\n*HRR1 and gain of the model against the LO "
                         f"level, per corner, with extrapolated points open. Run {plots['sweep']}.*")
-        sections.append(held_levels_text(sweep, main.rows["hrr1_trim"].min))
+        sections.append(held_levels_text(sweep, main.rows["hrr1_trim"].min, model_accuracy(main), run_name(main)))
     sections += [noise_section(noise), trim_section(), layout_section(out, configurations.get("core_path")),
                  verdict_section(configurations.values(), judged)]
     path = out / "datasheet.md"
