@@ -13,7 +13,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import deck, figures, model, records, spectrum
+from . import deck, figures, model, records, spectrum, sweep
 from .bench import BAND, TRIM_FREQUENCY
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -624,7 +624,7 @@ def held_levels_text(record, limit, errors, source):
         f"column ({made_by(generated, 'make sweep-pin')}, doc/sweep-pin.csv; model).",
         f"The model bench holds the transistors' code trimmed at 0 dBm and compares the model's output fundamental with "
         f"the transistors' at {', '.join(signed(level) for level in model.COMPARED_DBM)} dBm ({source}, model against "
-        f"{EXTRACTED_CORE}). The third column is the worst difference, in dB under the transistors' 3fo. A level is "
+        f"{EXTRACTED_CORE}). The third column is the worst difference in dB against the transistors' 3fo. A level is "
         f"within the model's measured accuracy where it lies in {span} and the model's HRR1 stays on the same side of "
         f"{limit:g} dB with its fundamental moved by that difference. Levels under {signed(min(model.COMPARED_DBM))} dBm "
         f"are extrapolated and were not compared.",
@@ -808,7 +808,8 @@ def plot_sweep(record, path):
     generated, rows = record
     figure, (top, bottom) = new_plot(2)
     for corner in dict.fromkeys(entry["corner"] for entry in rows):
-        points = sorted((entry for entry in rows if entry["corner"] == corner), key=lambda entry: entry["pin_dbm"])
+        points = sorted((entry for entry in rows if entry["corner"] == corner and not sweep.dead(entry)),
+                        key=lambda entry: entry["pin_dbm"])
         for axes, name in ((top, "hrr1_db"), (bottom, "gain_db")):
             line, = axes.plot([entry["pin_dbm"] for entry in points], [entry[name] for entry in points], label=corner)
             outside = [entry for entry in points if entry["extrapolated"]]

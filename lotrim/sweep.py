@@ -35,6 +35,11 @@ def extrapolated(dbm):
     return not min(model.LEVELS_DBM) <= dbm <= max(model.LEVELS_DBM)
 
 
+def dead(point):
+    """Whether a point printed the tripler bench's failing values, as where 3fo is not the strongest tone."""
+    return point["hrr1_db"] == figures.FAIL_HRR_DB and point["gain_db"] == figures.FAIL_GAIN_DB
+
+
 # BENCH
 
 def sweep(corner):
@@ -53,6 +58,7 @@ def sweep(corner):
         result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
         for name in FIGURES:
             say(f"{name}_{label(dbm)}", result[name])
+    bench.transients["transistor"] += bench.transistor.transients
     for kind, count in bench.transients.items():
         say(f"{kind}_transients", count)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -127,6 +133,7 @@ def plot(results, path):
     titles = {"hrr1_db": "HRR1 (dB)", "hrr2_db": "HRR2 (dB)", "gain_db": "Gain (dB)", "phase_err_deg": "Phase error (deg)"}
     for axes, name in zip(grid.flat, FIGURES):
         for index, (corner, (points, _)) in enumerate(results.items()):
+            points = [(dbm, point) for dbm, point in points if not dead(point)]
             levels = [dbm for dbm, _ in points]
             values = [point[name] for _, point in points]
             axes.plot(levels, values, color=f"C{index}", label=corner)
@@ -172,7 +179,9 @@ def write_records(folder, markdown=Path("doc/sweep-pin.md"), table=Path("doc/swe
             "model bench (make model-check) measures the model's accuracy against the transistors at the held code, "
             "and the datasheet's level table names the levels that lie within it.", "",
             f"A point misses where a figure falls outside the specification's limit at the trim point ({limit_text}). "
-            "The specification holds its rows at 0 dBm, so a miss elsewhere is a record of the trend and fails no row.",
+            "The specification holds its rows at 0 dBm, so a miss elsewhere is a record of the trend and fails no row. "
+            "Where the model's 3fo is not its strongest output tone, the point takes the tripler bench's failing "
+            "values (-100 dB, 180 deg) and is left out of the plot.",
             "", "![Input-level sweep](sweep-pin.png)", ""]
     for corner in CORNERS:
         if corner not in results:

@@ -131,3 +131,17 @@ def test_a_bad_or_missing_figure_fails_the_corner(tmp_path, change, message):
     log.write_text("\n".join(change(log.read_text().splitlines())) + "\n")
     with pytest.raises(sweep.SweepError, match=message):
         sweep.corner_points(tmp_path / "one", "tt")
+
+
+def test_a_dead_point_is_kept_in_the_table_and_left_out_of_the_plot(tmp_path, limits_file):
+    bench_log(tmp_path / "runs", "tt")
+    log = tmp_path / "runs" / "spec" / "sweep_pin" / "tt" / "command.log"
+    lines = log.read_text().replace("hrr1_db_m10 = 20.0", "hrr1_db_m10 = -100").replace("gain_db_m10 = -1.0", "gain_db_m10 = -100")
+    log.write_text(lines)
+    failed, paths = write(tmp_path, limits_file)
+    assert failed == {"ss_cold": failed["ss_cold"], "ff_hot": failed["ff_hot"]}
+    assert "| -10 | -100.0 |" in paths["md"].read_text()
+    assert paths["png"].stat().st_size > 1000
+    assert sweep.dead({"hrr1_db": -100.0, "gain_db": -100.0})
+    assert not sweep.dead({"hrr1_db": -100.0, "gain_db": -3.0})
+
