@@ -559,7 +559,7 @@ Cases of the model and the views
    * - V1
      - The model's first cut trimmed its two paths apart at tt (-32 and 8 against -25 and 1), with 6.0 deg of phase error, because it took the output stage's own fundamental from the differential 2fo.
      - severe
-     - The stage's block run drives the summing node's common-mode 2fo and 4fo too, and the made fundamental is per volt of common-mode 2fo (failure notes, Model's own fundamental tied to the differential 2fo).
+     - The stage's block run drives the summing node's common-mode 2fo and 4fo too, and the made fundamental is per volt of common-mode 2fo (failure notes, Model's own fundamental tied to the differential 2fo). Case V4 later traced that fundamental to 2 x 3fo - 5fo.
      - ``model_gain`` row; ``model_hrr1_trim`` row
    * - V2
      - A dead output on both the model and the transistors gives the same failing gain, so a gain difference of zero would pass the model row.
@@ -574,15 +574,15 @@ Cases of the model and the views
    * - V4
      - The model's own code is 4 to 9 LSB off the transistors' on the second axis, so the transistors at the model's code give only 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot (clean-clone run, extracted core).
      - moderate
-     - None yet. The gain agrees within 0.052 dB at every corner, and the model serves the level sweep, not the trim of the product, which runs on the transistors. The tuner's vectors are fitted from +32 steps while the codes sit near -32, and the stage's fit is small-signal about the trimmed drive.
-     - ``model.transistor_hrr1_db``, printed by the model bench
+     - The model bench trims the transistors first and fits about their code: the tuner's vectors one LSB above and below it on each axis, the held code's harmonics at seven LO levels, and the output stage driven with the held code's whole summing-node waveform, whose own fundamental follows 2 x 3fo - 5fo. The model's code now lands 0, 0 and 1 LSB from the transistors' at tt, ss_cold and ff_hot, where the transistors give 43.1, 41.3 and 48.4 dB (``signoff sim signoff/tripler.toml model``, model against extracted core; failure notes, Model's code off the transistors' on the second axis).
+     - ``model_code_hrr1`` row; ``model.code_error_main_lsb``, ``model.code_error_second_lsb`` and ``model.level_fund_error_db``, printed by the model bench
    * - V5
      - In the phase-noise decks the frozen LO did not reach the gates, which the LO reaches only through coupling capacitors, so .noise saw a tripler at rest.
      - severe
      - Every net is held at its transient voltage through 1 H to a source, so the operating point is the transient's instant while the inductors stay open at 3fo.
      - ``tests/test_phase_noise.py``; doc/phase-noise.md
    * - V6
-     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 2 dB below that level at every corner, and 2, 1 and 4 dB above it at tt, ss_cold and ff_hot.
+     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 3, 4 and 3 dB below that level at tt, ss_cold and ff_hot, and 4 dB above it at ss_cold, while it holds to +6 dBm at tt and ff_hot (make sweep-pin, model fitted about the extracted core's trimmed code).
      - moderate
-     - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws.
+     - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws. The datasheet's level table names the swept levels that lie within the model's measured accuracy (case V4).
      - doc/sweep-pin.md (make sweep-pin), model

@@ -78,11 +78,30 @@ Codes are static CMOS levels. Bit 6 is the sign (1 is negative) and bits 5..0 th
 
 ## Trim
 
-The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code: the first nulls the summing node, and the second nulls the output, with the output stage's gain at fo and the fundamental that the stage makes itself from 2fo and 3fo taken from the two latest runs. The code with the best HRR1 at the output is kept. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 5 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 7 periods before its window. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record.
+The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code: the first nulls the summing node, and the second nulls the output, with the output stage's gain at fo and the fundamental that the stage makes itself from 3fo and 5fo taken from the latest run and the latest one whose summing node lies an LSB or more from it. The code with the best HRR1 at the output is kept. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 5 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 7 periods before its window. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record.
 
 ## Model
 
-model/tripler.va is a Verilog-A model of the whole tripler with the same pins, compiled with OpenVAF. Per path, the summing node carries the core's feedthrough and 3fo plus the code-weighted tuner vectors at fo and 3fo, and the output stage's complex gains at fo, 2fo and 3fo, its compression and the fundamental that it makes from 3fo and the common-mode 2fo carry them into 100 fF per side. The LO's phase comes from the quadrature inputs, and the harmonics from its cosine and sine by the multiple-angle identities, since OpenVAF runs continuous time only. The model bench (`make model-check`, lotrim/model.py) fits every parameter from block runs of the extracted core at the corner, at -6, 0 and +6 dBm, trims the model with the project's solver, and runs the transistors at the model's code. Its gain agrees with the transistors' within 0.052 dB at every corner. The transistors at the model's code give only 16.2 to 22.1 dB of HRR1, since the model's second-axis code sits 4 to 9 LSB off theirs (design review, Cases of the model and the views), so the model serves records over LO level and not the product's trim, which runs on the transistors.
+model/tripler.va is a Verilog-A model of the whole tripler with the same pins, compiled with OpenVAF. Per path, the summing node carries its fo, 2fo, 3fo and 5fo at a held code, and the change of fo, 3fo and 5fo per LSB one step above and one step below that code on each axis. The output stage's complex gains at fo, 2fo and 3fo, and the fundamental that it makes from 2 x 3fo - 5fo, carry them into 100 fF per side. Every phasor is given at seven LO levels from -6 to +6 dBm and interpolated between them. The LO's phase comes from the quadrature inputs, and the harmonics from its cosine and sine by the multiple-angle identities, since OpenVAF runs continuous time only.
+
+The model bench (`make model-check`, lotrim/model.py) runs at the corner under test:
+
+- It trims the extracted core with the product's procedure, letting the refinements run until the code stands (at most five), and holds that code.
+- It fits every parameter from block runs about the held code: the whole tripler at -6, -4, -2, 0, +2, +4 and +6 dBm, with one LSB steps each way on each axis at -6, 0 and +6 dBm, and the output stage alone, driven with the summing node's waveform at each level.
+- It trims the model with the project's solver and runs the transistors at the model's code.
+- It compares the model's output fundamental with the transistors' at the held code at -6, -3, 0, +3 and +6 dBm, of which -3 and +3 dBm lie between fit levels.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model's code (CII, CIQ, CQI, CQQ) | -33, 3, -3, -33 | -34, 1, -1, -34 | -31, 5, -5, -31 |
+| Transistors' code | -33, 3, -3, -33 | -34, 1, -1, -34 | -31, 5, -5, -30 |
+| Code difference, main and second axis (LSB) | 0, 0 | 0, 0 | 1, 0 |
+| HRR1 of the transistors at the model's code (dB) | 43.1 | 41.3 | 48.4 |
+| Gain, model against transistors (dB) | 0.0004 | 0.0034 | 0.034 |
+| Largest fundamental difference, -6 to +6 dBm (dB re 3fo) | -50.3 | -40.4 | -48.1 |
+| CPU time (minutes) | 9.8 | 7.9 | 11.5 |
+
+Every figure of the table compares the model with the extracted-core transistors, from `signoff sim signoff/tripler.toml model --corner CORNER -j 1 --out build/model_v5_CORNER`, run on a machine shared with other work. The largest difference sits at +3 dBm at every corner. The row model_code_hrr1 holds the transistors at the model's code to 25 dB of HRR1 at every corner. The model serves the input-level sweep (`make sweep-pin`), and the datasheet's level table names the swept levels that lie within this measured accuracy. The product's trim still runs on the transistors (design review, Cases of the model and the views, V4).
 
 ## Using it
 
@@ -91,6 +110,6 @@ Two commands are needed on a fresh machine:
 - `make typ` runs the whole tripler at typical and prints HRR1, HRR2, gain and phase error.
 - `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make model-check` runs the model bench at every corner and prints the model's gain error and HRR1. Four targets write records outside CI, failures included: `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out (doc/crossings.md); `make sweep-pin` runs the model from -10 to +6 dBm of LO with the code trimmed at 0 dBm (doc/sweep-pin.md); `make phase-noise` estimates the added phase noise from .noise with the LO frozen at instants of its cycle (doc/phase-noise.md); and `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` run (SIGNOFF_OUT names another run folder, and SIGNOFF_ABOUT says on its first line which run that is). Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
+`make corners` runs the tripler bench at every corner, `make mc` the ten-sample mismatch set, `make startup` the start-up bench and `make review` the headroom and first-run figures. `make model-check` runs the model bench at every corner and prints the model's and the transistors' codes, the model's gain error and HRR1, and its fundamental error over LO level. Four targets write records outside CI, failures included: `make crossings` runs the tripler, review and start-up benches on the extracted core at the range crossings that the corners leave out (doc/crossings.md); `make sweep-pin` runs the model from -10 to +6 dBm of LO with the code trimmed at 0 dBm (doc/sweep-pin.md); `make phase-noise` estimates the added phase noise from .noise with the LO frozen at instants of its cycle (doc/phase-noise.md); and `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` run (SIGNOFF_OUT names another run folder, and SIGNOFF_ABOUT says on its first line which run that is). Each target makes its own virtual environment from requirements.txt (numpy, scipy, pytest, matplotlib).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, OpenVAF (for the model), GNU make, Python 3 with venv, and `signoff`, the sign-off command, which runs Magic and netgen itself. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which `make test` prints.

@@ -235,3 +235,37 @@ After finger combining (Sign-off run over its half hour), the clean-clone run of
 - Attempt 2: every run of a trim after its first starts from the node voltages that the previous run left at a whole LO period (ngspice's wrnodev, read back as .ic), steps its code just after the start and settles 7 periods before its window, where a run from rest settles 12. With 5 periods the settling row read 0.084 LSB, since the charge that a code step injects dies with a time constant of about 2 periods; with 7 it reads 0.033 to 0.051 LSB. A verify or refinement run takes 11 periods in place of 16. On the extracted core the tripler bench gives HRR1 30.2, 37.3 and 37.1 dB and phase error 0.57, 0.18 and 0.09 deg at tt, ss_cold and ff_hot, against 30.2, 29.0 and 37.1 dB and 0.48, 0.13 and 0.07 deg from rest: the solve is the same, and a refinement that lands one LSB apart picks another code at ss_cold. The ten mismatch samples give 0.007 to 2.56 deg (sample 8 the worst) against 0.32 to 2.49 deg; the phase error of a sample moves by up to a degree with a one-LSB change of the second-axis code, through the tuner's own 3fo.
 - Attempt 3: ngspice's KLU solver (`.options klu`) in place of Sparse 1.3. The verify run of mismatch sample 9, every finger, took 104.6 s against 109.8 s, 5% less: the time goes into the PSP evaluations of the 2885 device lines, not into the matrix. Not kept.
 - Outcome: with the resumed runs, the model bench (three corners) and its planted fault added, two clean-clone runs of .ci/run of the same circuits and benches took 38.3 minutes (282 CPU-minutes) and 31.9 minutes (238 CPU-minutes), with the same figures to every printed digit; each job took about a fifth less CPU time in the second. There the mismatch samples took 13 to 16 minutes each under the load of ten jobs, the model bench 3.1 to 4.2 CPU-minutes a corner and its fault 2.6 minutes. The half hour is not reached. The remaining ways each change what is measured: a looser tolerance or fewer time points per period move the phase error, and combined fingers in the mismatch samples draw their mismatch once per device instead of once per finger.
+
+## Model's code off the transistors' on the second axis
+
+In the clean-clone run the model's own trim landed 4 to 9 LSB off the transistors' code on the second axis, and the transistors at the model's code gave 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot. At tt the model trimmed to -32, 8, -9, -33 against the transistors' -33, 3, -4, -33 (`signoff sim signoff/tripler.toml model --corner tt`, model against extracted core, 20.7 dB again).
+
+- Cause, tuner vectors: the model took them from +32 steps about code zero, while the codes sit near -33 on the main axis and within a few LSB of zero on the second. On the extracted core at tt and 0 dBm (a scratch driver around the model bench's deck), the main-axis vector is 2.58 mV/LSB at 151.5 deg from a +32 step and 2.62 mV/LSB at 155.5 deg from a -32 step. The 4 deg alone move the second-axis code by about 2 LSB at a main code of -33. The second-axis vector is 2.52 mV/LSB from the +32 step and 2.61 to 2.72 mV/LSB from 8 LSB steps about the main codes 0 and -32. The tuner's own 3fo is one-sided as well: the summing node carries 31.2 mV of 3fo at code zero, 35.4 mV at +32 and 23.8 mV at -32 on the main axis.
+- Cause, output stage: at the trimmed code the summing node keeps 12.8 mV of fundamental (about 5 LSB), which cancels the fundamental that the output stage makes itself. That fundamental comes from 2 x 3fo - 5fo, with a small share from 7fo, and not from the common-mode 2fo that the first cut tied it to (Model's own fundamental tied to the differential 2fo). A block run of out_stage driven with the summing node's waveform at the trimmed code gives the in-situ output fundamental within 0.7 mV when every harmonic up to the seventh is applied. Without 5fo and 7fo it gives -29.2 - 31.9j mV against -0.7 - 4.3j mV in situ, and turning 5fo by 180 deg turns the made part with it, while 10% more 3fo leaves it unchanged. The old stage run drove harmonics 2 to 5 only, with a small test tone in place of the residual fundamental, and referred the made part to the common-mode 2fo; with harmonics 1 to 5 alone the block run misses the in-situ fundamental by 3.8 mV.
+- Fix: the model bench first trims the transistors with the product's procedure and then fits about their code. The tuner's vectors are measured per LSB one step above and one step below the held code on each axis, at -6, 0 and +6 dBm, since the binary legs do not step alike on the two sides. The stage is driven with the held code's whole summing-node waveform (harmonics 1 to 9 and the common-mode 2fo and 4fo), alone and with two tones 90 deg apart. Its made fundamental is kept per volt of 5fo at the angle of S3^2 conj(S5).
+- A first cut stepped each axis by 2 LSB away from zero only. At ff_hot, where the main code is -31, that step crossed the 32 carry, and the model's code landed 1 LSB off on both paths with 45.9 dB at the transistors. With one step on each side it lands as below.
+
+| Corner | Model code (II, IQ, QI, QQ) | Transistor code | Difference, main / second (LSB) | HRR1, transistors at the model's code (dB) | Model gain error (dB) |
+|---|---|---|---|---|---|
+| tt | -33, 3, -3, -33 | -33, 3, -3, -33 | 0 / 0 | 43.1 | 0.0004 |
+| ss_cold | -34, 1, -1, -34 | -34, 1, -1, -34 | 0 / 0 | 41.3 | 0.0034 |
+| ff_hot | -31, 5, -5, -31 | -31, 5, -5, -30 | 1 / 0 | 48.4 | 0.034 |
+
+These come from `signoff sim signoff/tripler.toml model --corner CORNER -j 1 --out build/model_v5_CORNER`, model against extracted-core transistors. At ff_hot the transistors give 48.3 dB at their own code and 48.4 dB at the model's.
+
+## Trim refinements past the second
+
+The model bench needs the transistors' code at its null. After the product's two refinements, path Q at tt kept QI at -4 with 33.5 dB of HRR1 at 813.5 MHz, where -3 gives 43.1 dB (model bench, extracted core). Letting the same procedure run up to five refinements showed a fault of its own: a path whose last two runs lay less than an LSB apart at the summing node fell back to the summing-node null, because the output's gain could not be found from those two runs and the target fell to zero. Path I went from -33, 3 back to -30, -1 at tt and from -31, 5 to -28, -3 at ff_hot.
+
+- Fix: the output-referred refinement takes the output's gain from the latest run whose summing node lies an LSB or more from the last one's. With two refinements that is the run it took before, so the tripler, held and mismatch benches trim as they did. The model bench's transistor trim runs up to five refinements and stops when the code stands.
+- Not changed: the product's trim keeps two refinements. A third costs one transient per trim and moves every trim figure, and it has not been run through the tripler bench across the band.
+
+## Model between its fit levels
+
+With the code held, the model first matched the transistors' output fundamental only to 29.7 dB under 3fo at +3 dBm, between its fit levels of 0 and +6 dBm (tt, `--out build/model_v1_tt`).
+
+- Cause: every phasor was interpolated in dB and degrees between three levels 6 dB apart. The held code's 3fo and 5fo at the summing node bend over between 0 and +6 dBm, and the interpolated values at +3 dBm were 9.9% and 16.5% off.
+- Fix: the held code is run at seven levels, 2 dB apart from -6 to +6 dBm, and the tuner's vectors at the four levels without steps are interpolated from -6, 0 and +6 dBm. At +3 dBm the interpolation error of 3fo and 5fo falls to 1.0 and 1.7% at tt.
+- The stage's gains were first indexed by the summing node's 3fo. At ss_cold that 3fo rises only 0.16 dB from +4 to +6 dBm while the stage's gains still move, so the stage is indexed by LO level like the summing node. The model then no longer compresses on the 3fo that a far code changes, which only its own basis run sees.
+- The model's 3fo was 0.16 to 0.2 dB under the transistors' at the held code. Its smooth output lets ngspice take every largest step, and gear at 64 steps a period loses that much on the output capacitance. The model's runs take 512 steps a period, and the gain error fell from 0.17 to 0.0004 dB at tt.
+- Result: the worst fundamental difference over -6, -3, 0, +3 and +6 dBm is 50.3, 40.4 and 48.1 dB under the transistors' 3fo at tt, ss_cold and ff_hot, each at +3 dBm (`--out build/model_v5_CORNER`). At ss_cold the output stage bends most between +2 and +4 dBm: with the summing node's true phasors at +3 dBm, the interpolated stage gains alone leave a difference 40.5 dB under 3fo.
