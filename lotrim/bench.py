@@ -20,10 +20,11 @@ def say(name, value):
 
 
 class Trim:
-    """The trim procedure at one corner: basis, solve, verify and at most two refinements."""
+    """The trim procedure at one corner: basis, solve, verify and refinements, two unless told."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, refinements=REFINEMENTS):
         self.corner = corner
+        self.refinements = refinements
         self.transients = 0
         self.seconds = 0.0
         self.drift = 0.0
@@ -96,7 +97,7 @@ class Trim:
         # output does not follow its own summing node alone, and the code is kept whole from the
         # run whose worse path has the best HRR1 at the output.
         tried = [(dict(codes), self.measure(codes, TRIM_FREQUENCY, "trim_verify"))]
-        for step in range(REFINEMENTS):
+        for step in range(self.refinements):
             latest_codes, latest = tried[-1]
             codes = dict(latest_codes)
             for path in PATHS:

@@ -262,3 +262,37 @@ The held row missed at ss, 85 C, 1.08 V (13.1 dB). Mean currents in a schematic 
 - New failure: the bias line settled too slowly. Each code step kicks IB_CASC through the cascodes' gate capacitance, and at 1.5 unit currents the line recovered over about three LO periods, so the settling figure read 0.13 and 0.17 LSB at 85 C and 1.08 V (tt and ss). The branch now runs at six unit currents (XRV, XVD, XVT four times wider), and a schematic trim at tt, 85 C, 1.08 V reads 0.029 LSB against 0.069 LSB.
 - What remained: at 85 C and 1.08 V the summing node kept 9 to 22 mV of fundamental. Splitting the output's fundamental (held bench, `hrr1_carried`, `hrr1_made`) showed that nearly all of it was left there by the trim on purpose, to cancel the fundamental that the output stage makes itself at 27 C and 1.2 V (22 to 23 dB under 3fo), which the stage no longer makes at 85 C and 1.08 V (37 to 40 dB under). See attempt 5.
 - The cascodes and tails do not both fit at 1.08 V. Over the LO cycle the cascodes sit 18 to 50 mV and the tails 25 to 52 mV inside triode at 1.08 V, because the pairs' common source leaves 200 to 280 mV under it. The reference sees the same drops, so the leg-to-reference ratio still holds within 0.978 to 1.010 over the corners (design review, second reading of the changed plan).
+
+## Model's code off the transistors' on the second axis
+
+In the clean-clone run the model's own trim landed 4 to 9 LSB off the transistors' code on the second axis, and the transistors at the model's code gave 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot. At tt the model trimmed to -32, 8, -9, -33 against the transistors' -33, 3, -4, -33 (`signoff sim signoff/tripler.toml model --corner tt`, model against extracted core, 20.7 dB again).
+
+- Cause, tuner vectors: the model took them from +32 steps about code zero, while the codes sit near -33 on the main axis and within a few LSB of zero on the second. On the extracted core at tt and 0 dBm (a scratch driver around the model bench's deck), the main-axis vector is 2.58 mV/LSB at 151.5 deg from a +32 step and 2.62 mV/LSB at 155.5 deg from a -32 step. The 4 deg alone move the second-axis code by about 2 LSB at a main code of -33. The second-axis vector is 2.52 mV/LSB from the +32 step and 2.61 to 2.72 mV/LSB from 8 LSB steps about the main codes 0 and -32. The tuner's own 3fo is one-sided as well: the summing node carries 31.2 mV of 3fo at code zero, 35.4 mV at +32 and 23.8 mV at -32 on the main axis.
+- Cause, output stage: at the trimmed code the summing node keeps 12.8 mV of fundamental (about 5 LSB), which cancels the fundamental that the output stage makes itself. That fundamental comes from 2 x 3fo - 5fo, with a small share from 7fo, and not from the common-mode 2fo that the first cut tied it to (Model's own fundamental tied to the differential 2fo). A block run of out_stage driven with the summing node's waveform at the trimmed code gives the in-situ output fundamental within 0.7 mV when every harmonic up to the seventh is applied. Without 5fo and 7fo it gives -29.2 - 31.9j mV against -0.7 - 4.3j mV in situ, and turning 5fo by 180 deg turns the made part with it, while 10% more 3fo leaves it unchanged. The old stage run drove harmonics 2 to 5 only, with a small test tone in place of the residual fundamental, and referred the made part to the common-mode 2fo; with harmonics 1 to 5 alone the block run misses the in-situ fundamental by 3.8 mV.
+- Fix: the model bench first trims the transistors with the product's procedure and then fits about their code. The tuner's vectors are measured per LSB one step above and one step below the held code on each axis, at -6, 0 and +6 dBm, since the binary legs do not step alike on the two sides. The stage is driven with the held code's whole summing-node waveform (harmonics 1 to 9 and the common-mode 2fo and 4fo), alone and with two tones 90 deg apart. Its made fundamental is kept per volt of 5fo at the angle of S3^2 conj(S5).
+- A first cut stepped each axis by 2 LSB away from zero only. At ff_hot, where the main code is -31, that step crossed the 32 carry, and the model's code landed 1 LSB off on both paths with 45.9 dB at the transistors. With one step on each side it lands as below.
+
+| Corner | Model code (II, IQ, QI, QQ) | Transistor code | Difference, main / second (LSB) | HRR1, transistors at the model's code (dB) | Model gain error (dB) |
+|---|---|---|---|---|---|
+| tt | -33, 3, -3, -33 | -33, 3, -3, -33 | 0 / 0 | 43.1 | 0.0004 |
+| ss_cold | -34, 1, -1, -34 | -34, 1, -1, -34 | 0 / 0 | 41.3 | 0.0034 |
+| ff_hot | -31, 5, -5, -31 | -31, 5, -5, -30 | 1 / 0 | 48.4 | 0.034 |
+
+These come from `signoff sim signoff/tripler.toml model --corner CORNER -j 1 --out build/model_v5_CORNER`, model against extracted-core transistors. At ff_hot the transistors give 48.3 dB at their own code and 48.4 dB at the model's.
+
+## Trim refinements past the second
+
+The model bench needs the transistors' code at its null. After the product's two refinements, path Q at tt kept QI at -4 with 33.5 dB of HRR1 at 813.5 MHz, where -3 gives 43.1 dB (model bench, extracted core). Letting the same procedure run up to five refinements showed a fault of its own: a path whose last two runs lay less than an LSB apart at the summing node fell back to the summing-node null, because the output's gain could not be found from those two runs and the target fell to zero. Path I went from -33, 3 back to -30, -1 at tt and from -31, 5 to -28, -3 at ff_hot.
+
+- Fix: the output-referred refinement takes the output's gain from the latest run whose summing node lies an LSB or more from the last one's. With two refinements that is the run it took before, so the tripler, held and mismatch benches trim as they did. The model bench's transistor trim runs up to five refinements and stops when the code stands.
+- Not changed: the product's trim keeps two refinements. A third costs one transient per trim and moves every trim figure, and it has not been run through the tripler bench across the band.
+
+## Model between its fit levels
+
+With the code held, the model first matched the transistors' output fundamental only to 29.7 dB under 3fo at +3 dBm, between its fit levels of 0 and +6 dBm (tt, `--out build/model_v1_tt`).
+
+- Cause: every phasor was interpolated in dB and degrees between three levels 6 dB apart. The held code's 3fo and 5fo at the summing node bend over between 0 and +6 dBm, and the interpolated values at +3 dBm were 9.9% and 16.5% off.
+- Fix: the held code is run at seven levels, 2 dB apart from -6 to +6 dBm, and the tuner's vectors at the four levels without steps are interpolated from -6, 0 and +6 dBm. At +3 dBm the interpolation error of 3fo and 5fo falls to 1.0 and 1.7% at tt.
+- The stage's gains were first indexed by the summing node's 3fo. At ss_cold that 3fo rises only 0.16 dB from +4 to +6 dBm while the stage's gains still move, so the stage is indexed by LO level like the summing node. The model then no longer compresses on the 3fo that a far code changes, which only its own basis run sees.
+- The model's 3fo was 0.16 to 0.2 dB under the transistors' at the held code. Its smooth output lets ngspice take every largest step, and gear at 64 steps a period loses that much on the output capacitance. The model's runs take 512 steps a period, and the gain error fell from 0.17 to 0.0004 dB at tt.
+- Result: the worst fundamental difference over -6, -3, 0, +3 and +6 dBm is 50.3, 40.4 and 48.1 dB under the transistors' 3fo at tt, ss_cold and ff_hot, each at +3 dBm (`--out build/model_v5_CORNER`). At ss_cold the output stage bends most between +2 and +4 dBm: with the summing node's true phasors at +3 dBm, the interpolated stage gains alone leave a difference 40.5 dB under 3fo.
