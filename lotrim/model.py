@@ -26,6 +26,7 @@ STAGE_STEP_SETTLE = 4
 STAGE_HARMONICS = tuple(range(1, 10))
 STAGE_COMMON_HARMONICS = (2, 4)
 STAGE_COMMON_MODE = 0.5                # V on the summing node; the stage is AC-coupled
+COUPLING_WIRE = "10f"                  # route of each coupled node to the twin stage, as in the tripler
 ORDERS = (1, 3, 5)                     # summing-node harmonics that move with the code
 TUNER_AXES = ("main", "second")
 SIDES = {"above": 1, "below": -1}      # code steps of the tuner's vectors about the held code, LSB
@@ -358,20 +359,29 @@ def stage_text(run, corner, waveforms, table):
 
     # Bias, with the core's and buffer's branches held at mid-supply
     lines.append("Xbias vdd 0 en isw_i isw_q iout_a iout_b ifold_i ifold_q icas_i icas_q bias_cgm")
-    lines += [f"V{node} {node} 0 {corner.vdd / 2:g}" for node in ("isw_i", "isw_q", "ifold_i", "ifold_q", "icas_i", "icas_q")]
+    lines.append("Xbiasq vdd 0 en isw_iq isw_qq iout_aq iout_bq ifold_iq ifold_qq icas_iq icas_qq bias_cgm")
+    lines += [f"V{node}{twin} {node}{twin} 0 {corner.vdd / 2:g}" for twin in ("", "q")
+              for node in ("isw_i", "isw_q", "ifold_i", "ifold_q", "icas_i", "icas_q")]
 
-    # Two stages on one summing node, one with the extra load
+    # Two stages on one summing node, one with the extra load. Each is coupled, as path I's
+    # stage is in the tripler, to a twin whose summing node carries the same waveform a
+    # quarter period later, as path Q's does.
     for name, extra in (("a", 0.0), ("b", EXTRA_LOAD)):
-        lines.append(f"Xout{name} s_p s_n out{name}_p out{name}_n iout_{name} vdd 0 out_stage")
-        for side in ("p", "n"):
-            lines.append(f"Xw{name}{side} out{name}_{side} 0 cparasitic c=10f")
-            lines.append(f"C{name}{side} out{name}_{side} 0 {deck.LOAD_FARADS + extra:g}")
+        own = [f"g{node}{side}_{name}" for node in (2, 3) for side in ("p", "n")]
+        twin = [f"{net}q" for net in own]
+        crossed = [f"g{node}{side}_{name}" for node in (2, 3) for side in ("n", "p")]
+        lines.append(f"Xout{name} s_p s_n out{name}_p out{name}_n iout_{name} vdd 0 {' '.join(own + twin)} out_stage")
+        lines.append(f"Xout{name}q sq_p sq_n out{name}q_p out{name}q_n iout_{name}q vdd 0 {' '.join(twin + crossed)} out_stage")
+        lines += [f"Xw{net} {net} 0 cparasitic c={COUPLING_WIRE}" for net in own + twin]
+        for output in (name, f"{name}q"):
+            for side in ("p", "n"):
+                lines.append(f"Xw{output}{side} out{output}_{side} 0 cparasitic c=10f")
+                lines.append(f"C{output}{side} out{output}_{side} 0 {deck.LOAD_FARADS + extra:g}")
 
     # Summing-node drive
     starts = [0.0] + [segment.end for segment in run.segments[:-1]]
     terms = {}
     for kind, orders in (("differential", STAGE_HARMONICS), ("common", STAGE_COMMON_HARMONICS)):
-        terms[kind] = []
         for order in orders:
             for part, value in (("re", lambda phasor: phasor.real), ("im", lambda phasor: phasor.imag)):
                 node = f"{kind[0]}{order}_{part}"
@@ -381,12 +391,15 @@ def stage_text(run, corner, waveforms, table):
                     if before != after:
                         points += [f"{start:.6g} {before:.6g}", f"{start + deck.CODE_EDGE:.6g} {after:.6g}"]
                 lines.append(f"V{node} {node} 0 PWL({' '.join(points)})")
-            angle = f"{order} * 2 * pi * {frequency:.9g} * time"
-            terms[kind].append(f"v({kind[0]}{order}_re) * cos({angle}) - v({kind[0]}{order}_im) * sin({angle})")
-    lines.append(f"Bdrive drive 0 V = {' + '.join(terms['differential'])}")
-    lines.append(f"Bcommon common 0 V = {' + '.join(terms['common'])}")
-    lines.append(f"Bs_p s_p 0 V = {STAGE_COMMON_MODE:g} + v(common) + 0.5 * v(drive)")
-    lines.append(f"Bs_n s_n 0 V = {STAGE_COMMON_MODE:g} + v(common) - 0.5 * v(drive)")
+            for twin, delay in (("", 0.0), ("q", 0.25 / frequency)):
+                angle = f"{order} * 2 * pi * {frequency:.9g} * (time - {delay:.6g})"
+                terms.setdefault((kind, twin), []).append(
+                    f"v({kind[0]}{order}_re) * cos({angle}) - v({kind[0]}{order}_im) * sin({angle})")
+    for twin in ("", "q"):
+        lines.append(f"Bdrive{twin} drive{twin} 0 V = {' + '.join(terms[('differential', twin)])}")
+        lines.append(f"Bcommon{twin} common{twin} 0 V = {' + '.join(terms[('common', twin)])}")
+        lines.append(f"Bs{twin}_p s{twin}_p 0 V = {STAGE_COMMON_MODE:g} + v(common{twin}) + 0.5 * v(drive{twin})")
+        lines.append(f"Bs{twin}_n s{twin}_n 0 V = {STAGE_COMMON_MODE:g} + v(common{twin}) - 0.5 * v(drive{twin})")
 
     saved = [f"v({node})" for node in ("outa_p", "outa_n", "outb_p", "outb_n", "s_p", "s_n")]
     return "\n".join(lines + control(run, STAGE_PROBES, table, saved)) + "\n"
