@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import statistics
 import sys
 import textwrap
 import tomllib
@@ -472,8 +473,17 @@ def mismatch_section(configuration):
         f"The set holds {count}.",
         table(["Sample", f"Phase error ({row.unit})", "HRR1 (dB)", "Gain (dB)"], lines),
         f"The worst phase error is {number(chosen.value, row.unit)} {row.unit} at sample {chosen.point.sample}, "
-        f"against {row.limits} {row.unit} ({configuration.status(row)}).",
+        f"against {row.limits} {row.unit} ({configuration.status(row)}). {set_spread(values, row.unit)}",
     ])
+
+
+def set_spread(values, unit):
+    """The mean of a set of figures, and their sample standard deviation where there are two or more."""
+    figures = [value.value for value in values]
+    text = f"Over the set the mean is {number(statistics.mean(figures), unit)} {unit}"
+    if len(figures) < 2:
+        return text + "."
+    return text + f" with a standard deviation of {number(statistics.stdev(figures), unit)} {unit}."
 
 
 def corner_table(configuration, rows):

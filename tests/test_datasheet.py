@@ -73,6 +73,7 @@ def test_mismatch_table():
     assert "| 2 | 2.25 | 31.2 | 0.4 |" in text
     assert "worst phase error is 2.25 deg at sample 2" in text
     assert "3 of the 10 samples" in text
+    assert "mean is 1.33 deg with a standard deviation of 0.88 deg" in text
 
 
 def test_conditions_table():
@@ -318,3 +319,10 @@ def test_level_table_says_which_levels_the_model_covers(tmp_path):
     text = datasheet.build(signoff, tmp_path / "out", doc=doc, names=["tripler"]).read_text()
     # HRR1 is 40 - 3|dBm|, so 25 dB holds to 5 dBm either side and -42.5 dB decides all but +-5 dBm
     assert "| tt | -5 to +5 dBm | -42.5 | -6, -4 to +4, +6 dBm |" in text
+
+
+def test_set_spread_of_one_and_of_unequal_figures():
+    Value = __import__("collections").namedtuple("Value", "value")
+    assert datasheet.set_spread([Value(1.5)], "deg") == "Over the set the mean is 1.50 deg."
+    assert datasheet.set_spread([Value(3.0), Value(1.0)], "deg") == "Over the set the mean is 2.00 deg with a standard deviation of 1.41 deg."
+    assert datasheet.set_spread([Value(1.0), Value(3.0)], "deg") == "Over the set the mean is 2.00 deg with a standard deviation of 1.41 deg."

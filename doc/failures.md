@@ -286,6 +286,7 @@ The model bench needs the transistors' code at its null. After the product's two
 
 - Fix: the output-referred refinement takes the output's gain from the latest run whose summing node lies an LSB or more from the last one's. With two refinements that is the run it took before, so the tripler, held and mismatch benches trim as they did. The model bench's transistor trim runs up to five refinements and stops when the code stands.
 - Not changed: the product's trim keeps two refinements. A third costs one transient per trim and moves every trim figure, and it has not been run through the tripler bench across the band.
+- Later: the output stages were coupled in quadrature (hrr1_held, attempt 5), which makes each path's output follow both summing nodes, so the output-referred refinement was dropped. Every refinement now nulls the summing node and the code of the run with the best worse path is kept. The model bench's transistor trim still runs up to five refinements.
 
 ## Model between its fit levels
 
@@ -296,3 +297,20 @@ With the code held, the model first matched the transistors' output fundamental 
 - The stage's gains were first indexed by the summing node's 3fo. At ss_cold that 3fo rises only 0.16 dB from +4 to +6 dBm while the stage's gains still move, so the stage is indexed by LO level like the summing node. The model then no longer compresses on the 3fo that a far code changes, which only its own basis run sees.
 - The model's 3fo was 0.16 to 0.2 dB under the transistors' at the held code. Its smooth output lets ngspice take every largest step, and gear at 64 steps a period loses that much on the output capacitance. The model's runs take 512 steps a period, and the gain error fell from 0.17 to 0.0004 dB at tt.
 - Result: the worst fundamental difference over -6, -3, 0, +3 and +6 dBm is 50.3, 40.4 and 48.1 dB under the transistors' 3fo at tt, ss_cold and ff_hot, each at +3 dBm (`--out build/model_v5_CORNER`). At ss_cold the output stage bends most between +2 and +4 dBm: with the summing node's true phasors at +3 dBm, the interpolated stage gains alone leave a difference 40.5 dB under 3fo.
+
+## Fundamental made in the output stage from 5fo (hrr1_held, attempt 5)
+
+With the tails held at the reference's Vds (attempt 4), the held row's worst point was 16.7 dB (ss, 85 C, 1.08 V). The held bench's split of the output's fundamental showed that at 85 C and 1.08 V the summing node still carried the residual that the trim had left there at 27 C and 1.2 V. The trim's second refinement nulled the output, so it set the summing node to cancel the fundamental that the output stage makes itself, 21 to 23 dB under 3fo at 27 C and 1.2 V. At 85 C and 1.08 V the stage compresses less and makes 37 to 40 dB under 3fo, so the residual stood uncancelled.
+
+- Cause, found in block runs of the output stage alone, driven at the summing node by the harmonics of a whole-tripler run (extracted core, tt, 1.2 V, 27 C, path I's waveform, scratch decks): with the summing node's fundamental removed, the output still carried 36.7 mV of fundamental (25.5 dB under 3fo). Removing the differential and common-mode 2fo left it unchanged (36.5 mV), while 3fo alone gave 0.07 mV and 3fo with the summing node's 5fo (5.5 mV, 13 dB under its 3fo) gave 37.0 mV. The limiting stages make fundamental as 2 x 3fo - 5fo. Half of it arose in the fourth gain stage and the rest in the output pair, and the output pole below 3fo favours it by another 4 dB. Smaller split-tail caps, a lower fourth-stage load, a wider output pair, a pole at G5 and a different output tail each moved it by 2 dB or less.
+- The same split with the trim nulling only the summing node (schematic, the cascoded tuner) gave 32.2 dB at tt, 85 C, 1.08 V but 23.9 dB after trim at tt, under the hrr1_trim limit, so the trim alone could not trade one row for the other.
+- Change: the two paths' output stages are coupled in quadrature at G2 and G3 (circuit/out_stage.sp, circuit/tripler.sp). With each node's RC load the couplers make a complex band-pass near 3fo for the output's sequence, while the fundamental and 5fo come in the other sequence, so the limiting stages see little 5fo. The coupler current comes from the tails of the stage that drives the node. The trim's refinements now null the summing node, since the outputs of the coupled stages depend on both summing nodes (design review, second reading of the changed plan, R4).
+- Block runs of the two coupled stages (the same drive, six corners) put the stage's own fundamental 35 to 52 dB under 3fo, against 24.5 to 40.9 dB uncoupled. In the whole tripler the coupled stages gave 0.8 dB less gain at ss, 85 C, 1.08 V, so the last two gain stages moved to one tail a pair (the couplers already reject the fundamental before them), which gave 1.5 dB back.
+- Result, extracted core with the output stage and bias as schematics (`signoff sim signoff/tripler.toml held tripler review -j 6 --out build/sim1`): HRR1 held, worst of band, 40.9 / 30.0 / 35.3 / 35.2 dB at tt, 33.6 / 26.2 / 30.7 / 38.0 dB at ss and 34.2 / 34.6 / 28.3 / 32.1 dB at ff (1.08 V at -40 and 85 C, then 1.32 V at -40 and 85 C). The worst is 26.2 dB at ss, 85 C, 1.08 V, against the 15 dB row and the 18 dB aimed at. The tripler bench gives HRR1 after trim 39.7, 33.1 and 32.2 dB, gain 0.10, -4.15 and 1.97 dB and settling 0.060, 0.073 and 0.067 LSB at tt, ss_cold and ff_hot, and 13.49 mW at tt; at ss, 85 C, 1.08 V the gain is -6.31 dB and HRR1 32.4 dB.
+
+## Output-stage tails at 85 C and 1.08 V
+
+The review bench gave the gain-stage tails -20 to -38 mV and the output tail -13 to -24 mV at 85 C and 1.08 V, where the stage's load drops leave the pairs' sources under the tails' Vdsat, which is 0.13 to 0.15 V in weak inversion and does not fall with width. With the couplers the split tails of stages 3 and 4, whose sources swing with 3fo, read -26 to -43 mV.
+
+- Fix: stages 3 and 4 run on one tail a pair, the load drops of stages 0 to 4 fell by 7 to 15%, the output tail runs at 1.05 mA in place of 1.2 mA, and the tail reference XNT has 12 cells at 0.17 mA in place of 16 at 0.23 mA, which keeps the power at tt at 13.49 mW with the couplers and the tuner's cascode bias.
+- Result (`build/sim1`, review bench at 1.08 V): gain-stage tails 7.9 to 61.7 mV and output tail 24.6 to 95.8 mV over tt, ss and ff at -40 and 85 C, against the rows' 0 mV. The least is at ff, 85 C. The fold sources keep 32 mV at ss.
