@@ -314,3 +314,11 @@ The review bench gave the gain-stage tails -20 to -38 mV and the output tail -13
 
 - Fix: stages 3 and 4 run on one tail a pair, the load drops of stages 0 to 4 fell by 7 to 15%, the output tail runs at 1.05 mA in place of 1.2 mA, and the tail reference XNT has 12 cells at 0.17 mA in place of 16 at 0.23 mA, which keeps the power at tt at 13.49 mW with the couplers and the tuner's cascode bias.
 - Result (`build/sim1`, review bench at 1.08 V): gain-stage tails 7.9 to 61.7 mV and output tail 24.6 to 95.8 mV over tt, ss and ff at -40 and 85 C, against the rows' 0 mV. The least is at ff, 85 C. The fold sources keep 32 mV at ss.
+
+## HRR1 falling across the band (hrr1_typ_stretch, attempt 1)
+
+The stretch row (35 dB at tt, worst of band) stood at 30.2 dB: 37.7, 33.5 and 30.2 dB at 800, 813.5 and 827 MHz with the code trimmed at 813.5 MHz (clean-clone run before this change).
+
+- Run: basis transients of the extracted core at tt at 800, 813.5 and 827 MHz (a scratch driver around `lotrim.bench.Trim.basis_run`, with the output stage as coupled in attempt 5). Against the main-axis vector the feedthrough stands at 29.78, 29.84 and 29.89 LSB and +0.89, +1.00 and +1.11 deg, and the second axis keeps its angle to 0.1 deg. Over the band the summing node's residual therefore moves by about 0.06 LSB in size and 0.06 LSB across, under a tenth of the rounding. The core's and the tuner's phases follow each other, so the slope did not come from the summing node.
+- Cause: the old trim left a residual on the summing node to cancel the fundamental that the output stage made from 5fo, and that term moves with frequency through the stages' poles in a way the summing node's does not. Away from 813.5 MHz the two no longer cancelled.
+- Attempt: the output stages coupled in quadrature and the trim nulling the summing node (attempt 5 of hrr1_held). In `build/sim1` the tripler bench at tt gives 39.7, 40.3 and 41.7 dB at 800, 813.5 and 827 MHz, and the summing node keeps 1.4 to 1.9 mV of fundamental over the band (0.5 to 0.7 LSB of 2.67 mV), which is the trim's rounding. The stretch row is met there.
