@@ -185,8 +185,9 @@ def stage_point(base, along, across, drive, tone):
 # MODEL EQUATIONS
 # The same arithmetic as tripler.va, for the tests and for a check of the fitted parameters.
 
-def evaluate(parameters, path, main_code, second_code, amplitude):
-    """Differential output phasors [0, fo, 2fo, 3fo] of one path at a code and LO amplitude per pin."""
+def summing(parameters, path, main_code, second_code, amplitude):
+    """The summing node's phasors of one path at a code and LO amplitude per pin: ({order: phasor}
+    for fo, 3fo and 5fo, and the phasor of every fitted name at that level)."""
     last = LEVEL_POINTS - 1
     level = min(max(20 * math.log10(amplitude), parameters["level0"] - 20), parameters[f"level{last}"] + 10)
     levels = [parameters[f"level{index}"] for index in range(LEVEL_POINTS)]
@@ -200,9 +201,15 @@ def evaluate(parameters, path, main_code, second_code, amplitude):
     main = main_code - parameters[f"{path}_main_ref"]
     second = second_code - parameters[f"{path}_second_ref"]
     main_side, second_side = ("above" if offset >= 0 else "below" for offset in (main, second))
-    s1, s3, s5 = (values[f"sum{order}"] + main * values[f"main{order}_{main_side}"]
-                  + second * values[f"second{order}_{second_side}"] for order in ORDERS)
-    gain = {name: phasor(name) for name in STAGE_NAMES}
+    node = {order: values[f"sum{order}"] + main * values[f"main{order}_{main_side}"]
+            + second * values[f"second{order}_{second_side}"] for order in ORDERS}
+    return node, values, {name: phasor(name) for name in STAGE_NAMES}
+
+
+def evaluate(parameters, path, main_code, second_code, amplitude):
+    """Differential output phasors [0, fo, 2fo, 3fo] of one path at a code and LO amplitude per pin."""
+    node, values, gain = summing(parameters, path, main_code, second_code, amplitude)
+    s1, s3, s5 = (node[order] for order in ORDERS)
     return [0j, gain["gain1"] * s1 + gain["made"] * mix(s3, s5), gain["gain2"] * values["sum2"], gain["gain3"] * s3]
 
 
@@ -501,6 +508,7 @@ class ModelBench:
             waveforms[dbm] = {"differential": {order: referred(held["sum_i"][order], lo, order) for order in STAGE_HARMONICS},
                               "common": {order: referred(held["common_i"][order], lo, order) for order in STAGE_COMMON_HARMONICS}}
             if dbm == 0.0:
+                self.amplitude = pin_amplitude(held)
                 g_in, c_in = pin_admittance(lo, deck.LO_AMPLITUDE, TRIM_FREQUENCY)
                 supply = held["supply"][0].real
         parameters = {"f_fit": TRIM_FREQUENCY, **fit_levels(bases), **fit_references(codes), **self.stage(waveforms)}
@@ -511,6 +519,7 @@ class ModelBench:
     # Model runs
 
     def write_model(self, parameters):
+        self.parameters = parameters
         folder = self.corner.folder
         command = ".venv/bin/python -m lotrim.model"
         (folder / "model_params.json").write_text(json.dumps(
@@ -537,13 +546,15 @@ class ModelBench:
         return result
 
     def model_trim(self):
-        """The model's own code: basis, solve and quantise on its output's fundamental, then refinements."""
-        main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
-        second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
-        segments = [Segment({}, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
-                    Segment(second, deck.STEP_SETTLE_PERIODS)]
-        found = self.model_run(Run(TRIM_FREQUENCY, segments, "model_basis"))
-        vectors = {path: solve.basis(*(segment[f"out_{path}"][1] for segment in found)) for path in PATHS}
+        """The model's own code by the product's procedure: the code that nulls the model's summing
+        node, solved from its vectors at codes zero and +32 and refined while that moves it, and of
+        the codes tried, the one whose worse path has the best HRR1 at the model's output."""
+        def node(codes, path):
+            found, _, _ = summing(self.parameters, path, codes.get(MAIN[path], 0), codes.get(SECOND[path], 0), self.amplitude)
+            return found[1]
+
+        vectors = {path: solve.basis(node({}, path), node({MAIN[path]: solve.BASIS_STEP}, path),
+                                     node({SECOND[path]: solve.BASIS_STEP}, path)) for path in PATHS}
         codes, self.clamped = {}, 0
         for path in PATHS:
             solved = [solve.quantise(value) for value in solve.solve(*vectors[path])]
@@ -552,24 +563,20 @@ class ModelBench:
 
         tried = [(dict(codes), self.model_measure(codes, "model_verify"))]
         for step in range(MODEL_REFINEMENTS):
-            latest_codes, latest = tried[-1]
+            latest_codes = tried[-1][0]
             codes = dict(latest_codes)
             for path in PATHS:
                 _, main_vector, second_vector = vectors[path]
-                better = solve.refine((codes[MAIN[path]], codes[SECOND[path]]), latest["output"][path],
+                better = solve.refine((codes[MAIN[path]], codes[SECOND[path]]), node(latest_codes, path),
                                       main_vector, second_vector)
                 if better:
                     codes[MAIN[path]], codes[SECOND[path]] = better
-            if any(codes == earlier for earlier, _ in tried):
+            if codes == latest_codes or any(codes == earlier for earlier, _ in tried):
                 break
             tried.append((dict(codes), self.model_measure(codes, f"model_refine{step + 1}")))
 
-        best = {path: max(tried, key=lambda entry: entry[1]["paths"][path]["hrr1_db"]) for path in PATHS}
-        codes = {key: best[path][0][key] for path in PATHS for key in (MAIN[path], SECOND[path])}
-        chosen = next((result for earlier, result in tried if earlier == codes), None)
-        if chosen is None:
-            chosen = self.model_measure(codes, "model_final")
-        return codes, chosen
+        codes, result = max(tried, key=lambda entry: entry[1]["hrr1_db"])
+        return dict(codes), result
 
 
 def gain_error(model_result, transistor_result):

@@ -424,3 +424,27 @@ def test_compiled_model_matches_its_equations(tmp_path):
         expected = model.evaluate(fitted, path, main_code, second_code, deck.LO_AMPLITUDE)
         for order in (1, 2, 3):
             assert found[f"out_{path}"][order] == pytest.approx(expected[order], rel=2e-3), (path, order)
+
+
+def test_summing_node_is_the_fundamental_before_the_stage():
+    node, _, _ = model.summing(parameters(compression=False), "i", -31, 5, 0.3)
+    assert node[1] == pytest.approx(rotated(10e-3, 30) + 2 * rotated(1.3e-3, -20) + 2 * rotated(0.7e-3, 70))
+
+
+def test_model_trim_nulls_the_models_summing_node(monkeypatch):
+    bench = model.ModelBench.__new__(model.ModelBench)
+    bench.parameters, bench.amplitude = parameters(compression=False), 0.3
+    node = lambda codes, path, main=0, second=0: model.summing(
+        bench.parameters, path, codes[model.MAIN[path]] + main, codes[model.SECOND[path]] + second, 0.3)[0][1]
+    results = []
+
+    def measure(codes, name):
+        results.append({"hrr1_db": min(-20 * np.log10(abs(node(codes, path))) for path in model.PATHS)})
+        return results[-1]
+
+    monkeypatch.setattr(bench, "model_measure", measure)
+    codes, result = bench.model_trim()
+    for path in model.PATHS:
+        for main, second in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            assert abs(node(codes, path)) <= abs(node(codes, path, main, second))
+    assert result["hrr1_db"] == max(run["hrr1_db"] for run in results)
