@@ -87,8 +87,8 @@ model/tripler.va is a Verilog-A model of the whole tripler with the same pins, c
 The model bench (`make model-check`, lotrim/model.py) runs at the corner under test:
 
 - It trims the extracted core with the product's procedure, letting the refinements run until the code stands (at most five), and holds that code.
-- It fits every parameter from block runs about the held code: the whole tripler at -6, -4, -2, 0, +2, +4 and +6 dBm, with one LSB steps each way on each axis at -6, 0 and +6 dBm, and the output stage alone, driven with the summing node's waveform at each level.
-- It trims the model with the project's solver and runs the transistors at the model's code.
+- It fits every parameter from block runs about the held code: the whole tripler at -6, -4, -2, 0, +2, +4 and +6 dBm, with one LSB steps each way on each axis at -6, 0 and +6 dBm, and the two output stages, coupled as in the tripler and driven with the summing node's waveform at each level, the second a quarter period later.
+- It trims the model as the product is trimmed, nulling the model's summing node and keeping the tried code whose worse path has the best HRR1 at the model's output, and runs the transistors at the model's code.
 - It compares the model's output fundamental with the transistors' at the held code at -6, -3, 0, +3 and +6 dBm, of which -3 and +3 dBm lie between fit levels.
 
 | Figure | tt | ss_cold | ff_hot |
