@@ -18,12 +18,17 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static level, minimum
 * A cascode on VCAS under each select switch holds the tail's Vds where the reference
 * holds its own. Without it the tail's Vds followed VDD through the pair sources, and the
 * unit rose 7 to 9% more than the doubler's current from 1.08 to 1.32 V.
+* An unselected leg's tail device floats between XTS and XTF. With its drain on TAIL and its
+* source on VSS, its triode channel passed the 2fo that the wiring couples in from the
+* neighbouring selected tails, and the tail gate's own 2fo ripple through its gate capacitance.
 .subckt vec_tuner_leg OUT_P OUT_N GATE_P GATE_N NB VCAS MAG SIGN SIGN_B VDD VSS n=1
 XIM MAG MAG_B VDD VSS vec_tuner_inv
 XGS MAG_B SIGN SEL_S VDD VSS vec_tuner_nor
 XGX MAG_B SIGN_B SEL_X VDD VSS vec_tuner_nor
 
-XT TAIL NB VSS VSS sg13_lv_nmos w={n*2u} l=0.5u ng={n} $ one unit cell a finger, wide for a low Vdsat under the cascode
+XTS TAIL MAG SINK VSS sg13_lv_nmos w={n*2u} l=0.13u ng={n} $ a finger as wide as the tail's a unit, about 4 mV drop at ss, -40 C, 1.08 V
+XT SINK NB FOOT VSS sg13_lv_nmos w={n*2u} l=0.5u ng={n} $ one unit cell a finger, wide for a low Vdsat under the cascode
+XTF FOOT MAG VSS VSS sg13_lv_nmos w={n*2u} l=0.13u ng={n} $ as XTS, about 3 mV drop at ss, -40 C, 1.08 V
 XCS CAS_S VCAS TAIL VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ as the reference cascode XRC
 XCX CAS_X VCAS TAIL VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ as the reference cascode XRC
 XSS SRC_S SEL_S CAS_S VSS sg13_lv_nmos w={n*1.2u} l=0.13u ng={n} $ about 15 mV drop, left to the cascode
@@ -53,8 +58,12 @@ XL0 OUT_P OUT_N GATE_P GATE_N NB VCAS C0 SIGN SIGN_B VDD VSS vec_tuner_leg n=1
 
 * TAIL REFERENCE
 * XRC copies the leg cascodes, so the reference and every selected tail sit at the same
-* Vds whatever the supply. The gate of every tail is taken above the cascode.
-XREF REF_B IB_TUNE VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12 $ twelve unit cells, 0.1 mA at tt, so the 126 tail cells on NB settle in about 1 ns
+* Vds whatever the supply. The gate of every tail is taken above the cascode. XRS and XRF
+* copy a selected leg's switches at the same current a cell, so the reference and the
+* tails lose the same drain and source drops and keep their ratio.
+XRS REF_B VDD REF_SINK VSS sg13_lv_nmos w=24u l=0.13u ng=12 $ an XTS cell for each reference cell, always on
+XREF REF_SINK IB_TUNE REF_FOOT VSS sg13_lv_nmos w=24u l=0.5u ng=12 $ twelve unit cells, 0.1 mA at tt, so the 126 tail cells on NB settle in about 1 ns
+XRF REF_FOOT VDD VSS VSS sg13_lv_nmos w=36u l=0.13u ng=18 $ XTF cells for the twelve units of XREF and the six of XVT
 XRC IB_TUNE IB_CASC REF_B VSS sg13_lv_nmos w=14.4u l=0.13u ng=12 $ twelve leg cascode units
 
 * CASCODE BIAS
@@ -63,8 +72,11 @@ XRC IB_TUNE IB_CASC REF_B VSS sg13_lv_nmos w=14.4u l=0.13u ng=12 $ twelve leg ca
 * tails about 0.1 V above VSS and the cascodes saturated at 1.08 V at every corner. The
 * branch runs at six unit currents because code steps kick IB_CASC through the cascodes'
 * gates, and at 1.5 units it settled too slowly for the FFT windows (0.17 main-axis LSB).
+* XVS and the shared foot switch lift VB_MID by a selected leg's switch drops, so the tails
+* keep their Vds. Without them the tails lost 11 mV at ss, -40 C, 1.08 V.
 XVD IB_CASC IB_CASC VB_MID VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 $ two cascode units at six unit currents
-XVT VB_MID IB_TUNE VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ eight tail cells
+XVS VB_MID VDD VB_SINK VSS sg13_lv_nmos w=12u l=0.13u ng=6 $ XTS cells for six unit currents, always on
+XVT VB_SINK IB_TUNE REF_FOOT VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ eight tail cells
 
 * SECOND-AXIS GATES
 * The other LO axis reaches these pairs through the same coupling as the core's

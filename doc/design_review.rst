@@ -540,7 +540,7 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - 46
      - -24
 
-The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails read -155 mV at ff, -40 C until the bench judged the legs that the code selects: the unselected legs' tails sit at VSS and carry 0.03 to 0.7 uA a finger on average there, under a tenth of a selected leg's, which the bench had counted by their peak (failure notes, Review bench judged an unselected leg). No select switch passes it: it is the 2fo swing that the wiring couples in from the neighbouring selected legs' tails, which the unselected tail device returns to VSS through its triode channel (failure notes, Current in unselected tuner legs).
+The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails read -155 mV at ff, -40 C until the bench judged the legs that the code selects: the unselected legs' tails sit at VSS and carry 0.03 to 0.7 uA a finger on average there, under a tenth of a selected leg's, which the bench had counted by their peak (failure notes, Review bench judged an unselected leg). No select switch passes it: it is the 2fo swing that the wiring couples in from the neighbouring selected legs' tails, which the unselected tail device returned to VSS through its triode channel until switches on both its ends floated it (failure notes, Current in unselected tuner legs).
 
 Every figure of this section comes from the clean-clone run in which each run of a trim after its first resumes from the state that the previous one left. Against the run before that change the solve is the same; a refinement that lands one LSB apart picks another code at ss_cold (HRR1 37.3 dB against 29.0 dB), the headroom figures move by up to 7 mV, and the ten mismatch samples give 0.007 to 2.56 deg of phase error against 0.32 to 2.49 deg. At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml) the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB.
 

@@ -27,9 +27,13 @@ MOS = {
     "cascode_ref": (0.6, 0.13, 1),      # cur_buf XMCR
     "tune_ref": (2.0, 0.5, 12),         # vec_tuner XREF
     "tune_cascode": (1.2, 0.13, 12),    # vec_tuner XRC
+    "tune_sink_switch": (2.0, 0.13, 12),  # vec_tuner XRS
+    "tune_foot_switch": (2.0, 0.13, 18),  # vec_tuner XRF
     "casc_diode": (0.6, 0.13, 4),       # vec_tuner XVD
+    "casc_switch": (2.0, 0.13, 6),      # vec_tuner XVS
     "casc_tail": (2.0, 0.5, 8),         # vec_tuner XVT
     "leg_tail": (2.0, 0.5, 1),          # vec_tuner_leg XT, fingers a unit
+    "leg_float": (2.0, 0.13, 1),        # vec_tuner_leg XTS, XTF, fingers a unit
     "leg_cascode": (1.2, 0.13, 1),      # vec_tuner_leg XCS, XCX, fingers a unit
     "leg_switch": (1.2, 0.13, 1),       # vec_tuner_leg XSS, XSX, fingers a unit
     "leg_pair": (0.3, 0.13, 1),         # vec_tuner_leg XPS1, XPS2, XPX1, XPX2, fingers a unit
@@ -49,7 +53,7 @@ CMIM = {                                # side (um)
     "second": 12.0,                     # vec_tuner XCSP, XCSN
 }
 LEGS = [5, 4, 3, 2, 1, 0]               # code bits of the binary legs, 2**bit units each
-SIDE_LEG = 4                            # leg whose switch row sits beside the tails
+SIDE_LEG = 4                            # leg whose cascode row sits among the tail switches
 
 # LAYERS
 LAYERS = {
@@ -685,7 +689,7 @@ def binary_order(count):
 
 
 def leg_nets(axis, bit):
-    names = ("mag_b", "sel_s", "sel_x", "tail", "cas_s", "cas_x", "src_s", "src_x", "mid_s", "mid_x")
+    names = ("mag_b", "sel_s", "sel_x", "tail", "sink", "foot", "cas_s", "cas_x", "src_s", "src_x", "mid_s", "mid_x")
     nets = {name: "%s%d_%s" % (axis, bit, name) for name in names}
     nets["mag"] = "C_%s%d" % (axis, bit)
     nets["sign"], nets["sign_b"] = axis + "_sign", axis + "_sign_b"
@@ -754,32 +758,95 @@ def switch_row(nets, units, x, base):
                bottom=bottom, tap=("bottom", "VSS"), local=local, contact="top")
 
 
+def alternate(first, second, fingers):
+    """Diffusions of an island whose fingers all join first to second, first at both ends."""
+    return [(first, second)[index % 2] for index in range(fingers + 1)]
+
+
 def tail_islands(axis):
-    """Leg tails in slots of two fingers on a shared drain, in binary order. Leg 0 has one
-    finger, so it sits at the end beside the reference (main axis) or a dummy. The reference
-    island ends in the cascode bias tail, and the reference cascode and the bias diode follow
-    on islands of their own."""
+    """Leg tails in slots of two fingers on a shared drain, in binary order, a slot to an island
+    because each leg's sources go to its own foot switch. Dummies end the line on the sources of
+    the slots beside them. Leg 0 has one finger, so it sits at the end beside the reference (main
+    axis), which shares its sources with the cascode bias tail."""
     width, length, _ = MOS["leg_tail"]
-    gates, diffusions = ["d"], ["VSS", "VSS"]
-    for bit in binary_order(31):
-        gates += ["ib_tune", "ib_tune"]
-        diffusions += ["%s%d_tail" % (axis, bit + 1), "VSS"]
-    islands = [(width, length, gates + ["d"], diffusions + ["VSS"])]
-    tail = "%s0_tail" % axis
+    slots = binary_order(31)
+    islands = []
+    for index, bit in enumerate(slots):
+        sink, foot = "%s%d_sink" % (axis, bit + 1), "%s%d_foot" % (axis, bit + 1)
+        gates, diffusions = ["ib_tune", "ib_tune"], [foot, sink, foot]
+        if index == 0:
+            gates, diffusions = ["d"] + gates, [foot] + diffusions
+        if index == len(slots) - 1:
+            gates, diffusions = gates + ["d"], diffusions + [foot]
+        islands.append((width, length, gates, diffusions))
+    sink, foot = "%s0_sink" % axis, "%s0_foot" % axis
+    islands.append((width, length, ["d", "ib_tune", "d"], [sink, sink, foot, foot]))
     if axis == "M":
         assert MOS["tune_ref"] == (width, length, 12) and MOS["casc_tail"] == (width, length, 8)
-        islands.append((width, length, ["d"] + ["ib_tune"] * 21 + ["d"],
-                        [tail, tail, "VSS"] + ["ref_b", "VSS"] * 6 + ["vb_mid", "VSS"] * 4 + ["VSS"]))
-        width, length, fingers = MOS["tune_cascode"]
-        assert fingers == 12
-        islands.append((width, length, ["d"] + ["ib_casc"] * 12 + ["d"],
-                        ["ref_b"] + ["ref_b", "ib_tune"] * 6 + ["ref_b", "ref_b"]))
-        width, length, fingers = MOS["casc_diode"]
-        assert fingers == 4
-        islands.append((width, length, ["ib_casc"] * 4, ["vb_mid", "ib_casc", "vb_mid", "ib_casc", "vb_mid"]))
-    else:
-        islands.append((width, length, ["d", "ib_tune", "d"], [tail, tail, "VSS", "VSS"]))
+        islands.append((width, length, ["d"] + ["ib_tune"] * 20 + ["d"],
+                        ["ref_foot"] * 2 + ["ref_sink", "ref_foot"] * 6 + ["vb_sink", "ref_foot"] * 4 + ["ref_foot"]))
     return islands
+
+
+def tail_tracks(axis):
+    """Tracks above the tails, largest legs nearest. Each leg's drain lies beside its own source or
+    a VSS shield, never beside another leg's drain, which rides at 2fo while that leg is selected.
+    The reference nets lie outside a shield of their own, because they wander by a few mV while the
+    reference settles, which the main axis' unselected leg 0 passed as 1.1 to 1.3% of a tail's current."""
+    tracks = []
+    for first, second in ((5, 4), (3, 2), (1, 0)):
+        if tracks:
+            tracks.append("VSS")
+        tracks += ["%s%d_sink" % (axis, first), "%s%d_foot" % (axis, first),
+                   "%s%d_foot" % (axis, second), "%s%d_sink" % (axis, second)]
+    return tracks + (["VSS", "ref_sink", "vb_sink", "ref_foot"] if axis == "M" else [None] * 4)
+
+
+def float_rows(nets, units, x, base):
+    """One leg's foot switches in a row under its drain switches, both gated by the magnitude bit
+    on strips that face each other. The floating drain and source face the tails below, and the
+    tail faces the cascodes above."""
+    width, length, _ = MOS["leg_float"]
+    mag, sink, foot, tail = nets["mag"], nets["sink"], nets["foot"], nets["tail"]
+    lower = Row("nmos", x, base, [(width, length, [mag] * units, alternate("VSS", foot, units))],
+                top=[mag], bottom=[foot], tap=("bottom", "VSS"))
+    upper = Row("nmos", x, lower.edge("top") + 0.4, [(width, length, [mag] * units, alternate(tail, sink, units))],
+                top=[tail], bottom=[sink, mag])
+    link(mag, pins(lower, mag) + pins(upper, mag))
+    return lower, upper
+
+
+def reference_rows(x, base):
+    """Always-on copies of a leg's switches for the reference and the cascode bias tail, as a leg's
+    float rows, with the reference cascode and the bias diode beside the drain switches."""
+    width, length, fingers = MOS["tune_foot_switch"]
+    lower = Row("nmos", x, base, [(width, length, ["VDD"] * fingers, alternate("VSS", "ref_foot", fingers))],
+                top=["VDD"], bottom=["ref_foot"], tap=("bottom", "VSS"))
+    islands = []
+    width, length, fingers = MOS["tune_cascode"]
+    assert fingers == 12
+    islands.append((width, length, ["d"] + ["ib_casc"] * 12 + ["d"],
+                    ["ref_b"] + ["ref_b", "ib_tune"] * 6 + ["ref_b", "ref_b"]))
+    width, length, fingers = MOS["tune_sink_switch"]
+    islands.append((width, length, ["VDD"] * fingers, alternate("ref_b", "ref_sink", fingers)))
+    width, length, fingers = MOS["casc_switch"]
+    islands.append((width, length, ["VDD"] * fingers, alternate("vb_mid", "vb_sink", fingers)))
+    width, length, fingers = MOS["casc_diode"]
+    islands.append((width, length, ["ib_casc"] * fingers, alternate("vb_mid", "ib_casc", fingers)))
+    upper = Row("nmos", x, lower.edge("top") + 0.4, islands, top=["ref_b", "vb_mid", "ib_tune", "ib_casc"],
+                bottom=["ref_sink", "vb_sink", "VDD"])
+    link("VDD", pins(lower, "VDD") + pins(upper, "VDD"))
+    return lower, upper
+
+
+def span(kind, islands):
+    """Length of a row of islands from its first diffusion to its last, before it is drawn."""
+    ends = []
+    for width, length, gates, _ in islands:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % snap(width * len(gates)), "l": "%gu" % length,
+                                                     "ng": str(len(gates))})
+        ends.append(max(b.right for b in boxes(cell, "Activ")))
+    return sum(ends) + GAP * (len(ends) - 1)
 
 
 def pair_islands(gate_p, gate_n, axis, x_top):
@@ -797,64 +864,89 @@ def pair_islands(gate_p, gate_n, axis, x_top):
     return [dummy, (width, length, gates, diffusions), dummy]
 
 
-def draw_axis(axis, x, base, gate_p, gate_n, x_top):
-    """One tuner axis: logic, switches, tails and LO pairs from bottom to top."""
-    rows = {"logic": []}
-    switches = {}
+def draw_axis(axis, x, base, gate_p, gate_n, x_top, floor=0.0):
+    """One tuner axis: logic, tails, tail switches, cascodes and LO pairs from bottom to top. The
+    cascodes start no lower than floor, so that both axes' pair rows line up."""
+    rows = {}
+    logic = {}
+    lefts = {}
     left = x
-    switch_base = None
     for bit in LEGS:
         if bit == SIDE_LEG:
             continue
         nets = leg_nets(axis, bit)
-        lower, upper = logic_cell(nets, left, base)
-        floor = upper.edge("top") + 2.0
-        switch_base = switch_base or floor
-        assert abs(floor - switch_base) < 1e-6
-        switch = switch_row(nets, 2 ** bit, left, switch_base)
-        for name in ("sel_s", "sel_x"):
-            net = nets[name]
-            link(net, pins(lower, net) + pins(upper, net) + pins(switch, net))
-        rows["logic"] += [lower, upper]
-        switches[bit] = switch
-        right = max(switch.pin_right, upper.pin_right)
+        logic[bit] = logic_cell(nets, left, base)
+        lefts[bit] = left
+        right = max(left + span("nmos", switch_islands(nets, 2 ** bit)) + 1.0, logic[bit][1].pin_right)
         if bit == SIDE_LEG - 1:
-            side_logic = logic_cell(leg_nets(axis, SIDE_LEG), upper.pin_right + 4.5, base)
-            rows["logic"] += list(side_logic)
-            right = max(right, side_logic[1].pin_right)
+            logic[SIDE_LEG] = logic_cell(leg_nets(axis, SIDE_LEG), logic[bit][1].pin_right + 4.5, base)
+            right = max(right, logic[SIDE_LEG][1].pin_right)
         left = right + 4.5
-    lower, upper = sign_cell(axis, left, base)
-    rows["logic"] += [lower, upper]
+    rows["logic"] = [row for bit in LEGS for row in logic[bit]] + list(sign_cell(axis, left, base))
     for net in (axis + "_sign", axis + "_sign_b"):
         link(net, [point for row in rows["logic"] for point in pins(row, net) if net in row.ys])
 
-    # The stacked cascodes make the six switch rows longer than the pair row, so one leg's switch
-    # row goes beside the tails, in the room their row leaves. Its logic sits under the switch row
-    # of the next leg down, so its select lines rise straight to its own row.
-    top_switch = max(row.edge("top") for row in switches.values())
-    tracks = ["ib_tune", "ref_b", "vb_mid"] if axis == "M" else ["ib_tune", None, None]
-    tails = Row("nmos", x, top_switch + 0.4, tail_islands(axis), top=tracks,
-                bottom=["%s%d_tail" % (axis, bit) for bit in LEGS] + ["ib_casc" if axis == "M" else None],
+    top_logic = max(row.edge("top") for row in rows["logic"])
+    tails = Row("nmos", x, top_logic + 2.0, tail_islands(axis), top=tail_tracks(axis), bottom=["ib_tune"],
                 tap=("bottom", "VSS"))
-    nets = leg_nets(axis, SIDE_LEG)
-    side = switches[SIDE_LEG] = switch_row(nets, 2 ** SIDE_LEG, tails.pin_right + 4.5, top_switch + 0.4)
-    for name in ("sel_s", "sel_x"):
-        net = nets[name]
-        link(net, pins(side_logic[0], net) + pins(side_logic[1], net) + pins(side, net))
+
+    # The tail switches sit right above the tails and within their length, so the floating nodes
+    # only run up short columns, and the long runs to the cascodes carry the tail, which the switch
+    # opens. The stacked cascodes make the six cascode rows longer than the pair row, so leg 4's
+    # cascode row sits on this level, after its own tail switches.
+    floats = {}
+    left = x
+    switches = {}
+    for bit in [bit for bit in LEGS if bit != SIDE_LEG] + [SIDE_LEG]:
+        floats[bit] = float_rows(leg_nets(axis, bit), 2 ** bit, left, tails.edge("top") + 0.4)
+        left = floats[bit][1].pin_right + 3.5
+    switches[SIDE_LEG] = switch_row(leg_nets(axis, SIDE_LEG), 2 ** SIDE_LEG, left, tails.edge("top") + 0.4)
+    left = switches[SIDE_LEG].pin_right + 3.5
+    rows["float"] = [row for bit in LEGS for row in floats[bit]]
+    if axis == "M":
+        rows["reference"] = reference_rows(left, tails.edge("top") + 0.4)
+        rows["float"] += list(rows["reference"])
+
+    cascodes = max(max(row.edge("top") for row in rows["float"] + list(switches.values())) + 0.4, floor)
+    for bit in LEGS:
+        if bit != SIDE_LEG:
+            switches[bit] = switch_row(leg_nets(axis, bit), 2 ** bit, lefts[bit], cascodes)
     rows["switch"] = [switches[bit] for bit in LEGS]
+    rows["cascodes"] = cascodes
 
     x_bottom = "x_n" if x_top == "x_p" else "x_p"
-    pair = Row("nmos", x, max(tails.edge("top"), side.edge("top")) + 0.4, pair_islands(gate_p, gate_n, axis, x_top),
+    pair = Row("nmos", x, max(row.edge("top") for row in rows["switch"]) + 0.4,
+               pair_islands(gate_p, gate_n, axis, x_top),
                top=[x_top, None, gate_p, None] + ["%s%d_src_s" % (axis, bit) for bit in LEGS],
                bottom=[x_bottom, None, gate_n, None] + ["%s%d_src_x" % (axis, bit) for bit in LEGS],
                tap=("top", "VSS"), twist=(x_top, x_bottom))
+
+    # LEG LINKS
+    # The select lines rise from the logic past the tails first, while their columns are free.
     for bit, switch in zip(LEGS, rows["switch"]):
         nets = leg_nets(axis, bit)
-        link(nets["tail"], pins(switch, nets["tail"]) + pins(tails, nets["tail"]))
+        lower, upper = logic[bit]
+        for name in ("sel_s", "sel_x"):
+            net = nets[name]
+            link(net, pins(lower, net) + pins(upper, net) + pins(switch, net))
+    for bit, switch in zip(LEGS, rows["switch"]):
+        nets = leg_nets(axis, bit)
+        foot, drain = floats[bit]
+        link(nets["mag"], pins(logic[bit][1], nets["mag"]) + pins(foot, nets["mag"]))
+        link(nets["foot"], pins(tails, nets["foot"]) + pins(foot, nets["foot"]))
+        link(nets["sink"], pins(tails, nets["sink"]) + pins(drain, nets["sink"]))
+        link(nets["tail"], pins(drain, nets["tail"]) + pins(switch, nets["tail"]))
         for name in ("src_s", "src_x"):
             link(nets[name], pins(switch, nets[name]) + pins(pair, nets[name]))
+    if axis == "M":
+        foot, drain = rows["reference"]
+        link("ref_foot", pins(tails, "ref_foot") + pins(foot, "ref_foot"))
+        for net in ("ref_sink", "vb_sink", "ib_tune"):
+            link(net, pins(tails, net) + pins(drain, net))
     rows.update(tails=tails, pair=pair)
-    rows["all"] = rows["logic"] + rows["switch"] + [tails, pair]
+    rows["levels"] = [rows["logic"], [tails] + rows["float"] + [switches[SIDE_LEG]],
+                      [switches[bit] for bit in LEGS if bit != SIDE_LEG] + [pair]]
+    rows["all"] = rows["logic"] + [tails] + rows["float"] + rows["switch"] + [pair]
     rows["right"] = max(row.pin_right for row in rows["all"])
     return rows
 
@@ -866,7 +958,7 @@ def every(rows, net):
 
 
 tuner = {"M": draw_axis("M", 0.0, 0.0, "sw_gate_p", "sw_gate_n", "x_p")}
-tuner["S"] = draw_axis("S", tuner["M"]["right"] + 6.0, 0.0, "gate2_p", "gate2_n", "x_n")
+tuner["S"] = draw_axis("S", tuner["M"]["right"] + 6.0, 0.0, "gate2_p", "gate2_n", "x_n", tuner["M"]["cascodes"])
 
 # AXIS BRIDGE
 # The pair rows of the two axes line up and twist in opposite senses, so the x tracks that end the
@@ -876,8 +968,11 @@ for net in ("x_p", "x_n"):
     assert abs(left[2] - right[2]) < 1e-6
     wire(2, left[1], left[2], right[0], right[2], net)
 
+# Supplies are joined a level at a time, and the levels by the first row of each.
 for axis in tuner.values():
-    link("VSS", every(axis["all"], "VSS"))
+    for level in axis["levels"]:
+        link("VSS", every(level, "VSS"))
+    link("VSS", [every(level, "VSS")[0] for level in axis["levels"]])
     link("VDD", every(axis["all"], "VDD"))
     link("ib_casc", every(axis["all"], "ib_casc"))
 
@@ -921,9 +1016,9 @@ joins = [
     ("IB_SW", pins(core["bias"], "IB_SW") + resistors["IB_SW"]),
     ("sw_bias", pins(core["bias"], "sw_bias") + resistors["sw_bias"]),
     ("ib_tune", [pins(axis["tails"], "ib_tune")[0] for axis in tuner.values()]),
-    ("ib_tune", pins(core["replica"], "ib_tune") + pins(tuner["M"]["tails"], "ib_tune")),
+    ("ib_tune", pins(core["replica"], "ib_tune") + pins(tuner["M"]["reference"][1], "ib_tune")),
     ("ib_casc", [pins(axis["switch"][0], "ib_casc")[0] for axis in tuner.values()]),
-    ("ib_casc", pins(core["replica"], "ib_casc") + pins(tuner["M"]["tails"], "ib_casc")),
+    ("ib_casc", pins(core["replica"], "ib_casc") + pins(tuner["M"]["reference"][1], "ib_casc")),
     ("VSS", [pins(axis["pair"], "VSS")[0] for axis in tuner.values()]),
     ("VSS", pins(switch, "VSS")[:1] + pins(pair["M"], "VSS")),
     ("VDD", [pins(axis["logic"][1], "VDD")[0] for axis in tuner.values()]),

@@ -43,23 +43,23 @@ Every figure below comes from ngspice with both paths' core_path extracted from 
 | Model gain against the transistors, absolute difference (dB) | <= 1 | 0.052 | 0.052 | 0.017 | met |
 | Model HRR1 after the model's own trim (dB), printed | | 39.4 | 37.9 | 35.8 | |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). A stretch row prints the largest current in the tail of a tuner leg that the code leaves unselected, against a selected one's, with an aim of 1% (failure notes, Current in unselected tuner legs). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). A stretch row prints the largest current in the tail of a tuner leg that the code leaves unselected, against a selected one's, with an aim of 1% (failure notes, Current in unselected tuner legs). Switches that float an unselected leg's tail device now hold it under 0.2% on the extracted core, but they raise the settling drift at ff_hot to 0.114 LSB, over its row (both from runs after the clean-clone one). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
 
 ## Layout
 
-One path's core, tuner and buffer are drawn as the cell core_path by layout/core_path.py, which places the kit's SG13_dev PCells and wires them. `make layout` writes build/layout/core_path.gds and doc/core_path.png, and `make drc lvs pex` runs the checks through `signoff run signoff/core_path.toml`. The doubler, switching, fold and common-gate pairs are interdigitated or common-centroid with dummies, and each tuner axis places its binary legs common-centroid along its row. Each leg's cascodes and steering switches are stacked in one island, and the switch row of leg 4 is placed beside the tails, because the six stacked rows would be longer than the axis.
+One path's core, tuner and buffer are drawn as the cell core_path by layout/core_path.py, which places the kit's SG13_dev PCells and wires them. `make layout` writes build/layout/core_path.gds and doc/core_path.png, and `make drc lvs pex` runs the checks through `signoff run signoff/core_path.toml`. The doubler, switching, fold and common-gate pairs are interdigitated or common-centroid with dummies, and each tuner axis places its binary legs common-centroid along its rows. Above its logic, each axis has the tail row, the tail switches, the cascodes with the steering switches, and the LO pairs. Every two-finger slot of the tail row is an island of its own, and each leg's floating drain and source run along the row side by side, with a VSS shield between every two legs. Each leg's tail switches sit in two short rows right above the tails, so only the switched tail node runs on to the cascodes. Each leg's cascodes and steering switches are stacked in one island, and the cascode row of leg 4 is placed among the tail switches, because the six stacked rows would be longer than the axis.
 
 ![core_path](doc/core_path.png)
 
 | Figure | Value |
 |---|---|
-| Cell area | 41203 um2 |
+| Cell area | 47114 um2 |
 | DRC (kit deck), LVS | zero errors, match |
-| Wiring capacitance, whole cell | 3077 fF |
-| Wiring on each core output (x_p, x_n) | 185 and 184 fF, 20 fF between the two |
-| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 24.4, 26.2 and 22.8 mV extracted, against the row's 19 mV |
+| Wiring capacitance, whole cell | 3932 fF |
+| Wiring on each core output (x_p, x_n) | 185 and 184 fF, 19 fF between the two |
+| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 25.0, 26.9 and 23.4 mV extracted, against the row's 19 mV |
 
-These figures come from `signoff run signoff/core_path.toml` on the tuner-cascode branch with the cascoded tuner legs (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 35.5 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
+These figures come from `signoff run signoff/core_path.toml` on the off-leg-mend branch with the floating tuner tails (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 36.3 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
 
 The configuration signoff/core_path.toml holds the cell's own row and a planted fault, a dropped Via2 on one leg of the tuner, which LVS must catch.
 

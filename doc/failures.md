@@ -238,7 +238,7 @@ After finger combining (Sign-off run over its half hour), the clean-clone run of
 
 ## Current in unselected tuner legs
 
-A leg that the code leaves unselected should draw nothing, yet at ff, -40 C and 1.08 V the tails of such legs read up to 1.2 uA a finger at peak on the extracted core, 13.8% of a selected tail's peak per finger (`signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --at temp=-40 --out build/rv_ff_cold`). The review bench now prints this share as off_leg_share_pct, and the stretch row off_leg_current aims it at 1%. Without the mend below it reads, at 1.08 V on the extracted core (review runs with `--corner tt`, `ss_cold` or `ff_hot` and `--at vdd=1.08 --at temp=T`):
+A leg that the code leaves unselected should draw nothing, yet at ff, -40 C and 1.08 V the tails of such legs read up to 1.2 uA a finger at peak on the extracted core, 13.8% of a selected tail's peak per finger (`signoff sim signoff/tripler.toml review --corner ff_hot --at vdd=1.08 --at temp=-40 --out build/rv_ff_cold`). The review bench now prints this share as off_leg_share_pct, and the stretch row off_leg_current aims it at 1%. Without the mend below it read, when found, at 1.08 V on the extracted core (review runs with `--corner tt`, `ss_cold` or `ff_hot` and `--at vdd=1.08 --at temp=T`):
 
 | Process | -40 C | 85 C |
 |---|---|---|
@@ -249,5 +249,31 @@ A leg that the code leaves unselected should draw nothing, yet at ff, -40 C and 
 - Cause: coupled 2fo, not conduction. We put a 0 V source in series with every tail in a copy of the probe deck. The worst unselected tail (second axis, bit 1) swings ±2.4 uA at 2fo but carries 5 nA on average. The extraction couples its tail node to the tails of the two neighbouring legs (9.9 and 11.8 fF), which are selected and ride at 2fo on their pairs' common source. The unselected tail device holds its node at VSS through its triode channel (about 4 kohm), so the coupled current flows through that channel, and the bench reads ids as a magnitude. The open select switches pass 2 pA and the gate and junction currents are smaller still. The schematic has no wiring and reads 0.9% at ff, -40 C and 1.2% at ss, -40 C, which is mostly the tail bias's own 2fo ripple (about 5 mV at its peak on NB at ss, -40 C) passing through each unselected tail's gate capacitance and channel.
 - An unselected leg passes no current between x_p and x_n. Its pairs' common source floats about a threshold under the LO peak and is charged by both pairs, still by 2 mV per LO period at the end of the probe run. Each unselected leg adds 0.005 to 0.04 main-axis LSB of fundamental at the core outputs, mostly the difference between its straight and crossed pairs' gate-drain coupling. All unselected legs together add 0.13 and 0.10 LSB at ff, 0.065 and 0.028 LSB at tt and 0.026 and 0.018 LSB at ss (-40 and 85 C, each at its own trimmed code).
 - Effect on the held code: the coupled current loads the selected neighbours' tails at 2fo. With the unselected tails' drains opened in the probe deck at the code -34, 5, the tuner's vector moves by 0.143 LSB at -40 C and 0.117 LSB at 85 C (ff, 1.08 V), 0.06 LSB apart. The feedthrough drifts by 1.5 to 2.3 LSB between the trim point and 85 C at 1.08 V, so this is not what limits the hrr1_held row.
-- Mend, proposed for circuit/vec_tuner.sp and not yet drawn: XTS between the tail node and the tail device's drain and XTF between its source and VSS, each w = n x 1.2 um, l = 0.13 um, ng = n and gated by the leg's magnitude bit, plus XREFS under the reference XREF (w = 14.4 um, ng = 12, gate at VDD), so that the reference cells and the tail cells see the same source drop (about 5 mV at ss, -40 C). An unselected tail device then floats between two open switches, and neither the coupled swing nor the bias ripple has a path through its channel. XTS alone left 0.66 to 0.98% on the extracted netlist and 1.08% on the schematic at ss, -40 C, all of it bias ripple.
-- With the three devices added by hand to a copy of the extracted netlist (runs of lotrim.review, lotrim.bench tripler and lotrim.bench held on that netlist), the share is 0.0001 to 0.01% over the six points at 1.08 V (the most at ff, 85 C), and the patched schematic gives 0.005 to 0.012% (`--schematic`). At the baseline's own codes the tail margin moves by +0.4 to -5.3 mV (59.8 mV at worst, ss, -40 C), and the pairs and the doubler are unchanged. The tripler bench gives HRR1 34.2, 35.6 and 33.6 dB at tt, ss_cold and ff_hot against 30.2, 37.3 and 37.1 dB, gain 0.44, -3.40 and 1.87 dB, settling 0.037, 0.047 and 0.031 LSB and phase error 0.11, 0.14 and 0.88 deg (0.57, 0.18 and 0.09 deg before), and the power at tt is 13.47 mW against 13.46 mW. At ff_hot the two paths kept second-axis codes one LSB apart (7 and -8). The basis vectors keep their ratio and angle to 0.4% and 0.5 deg, and the spread of HRR1 is the trim's rounding: at ff_hot the two refinements stop 1 to 2 LSB from the output null. The held bench at 85 C, 1.08 V gives 17.0, 14.9 and 16.7 dB against 15.5, 13.1 and 16.5 dB with an unchanged feedthrough drift, and its settling at ss rises from 0.053 to 0.079 LSB after the step from the basis code.
+- Mend as first proposed, for the tuner before its cascodes: XTS between the tail node and the tail device's drain and XTF between its source and VSS, each w = n x 1.2 um, l = 0.13 um, ng = n and gated by the leg's magnitude bit, plus XREFS under the reference XREF (w = 14.4 um, ng = 12, gate at VDD), so that the reference cells and the tail cells see the same source drop (about 5 mV at ss, -40 C). An unselected tail device then floats between two open switches, and neither the coupled swing nor the bias ripple has a path through its channel. XTS alone left 0.66 to 0.98% on the extracted netlist and 1.08% on the schematic at ss, -40 C, all of it bias ripple.
+- With those three devices added by hand to a copy of that tuner's extracted netlist (runs of lotrim.review, lotrim.bench tripler and lotrim.bench held on that netlist), the share is 0.0001 to 0.01% over the six points at 1.08 V (the most at ff, 85 C), and the patched schematic gives 0.005 to 0.012% (`--schematic`). At the baseline's own codes the tail margin moves by +0.4 to -5.3 mV (59.8 mV at worst, ss, -40 C), and the pairs and the doubler are unchanged. The tripler bench gives HRR1 34.2, 35.6 and 33.6 dB at tt, ss_cold and ff_hot against 30.2, 37.3 and 37.1 dB, gain 0.44, -3.40 and 1.87 dB, settling 0.037, 0.047 and 0.031 LSB and phase error 0.11, 0.14 and 0.88 deg (0.57, 0.18 and 0.09 deg before), and the power at tt is 13.47 mW against 13.46 mW. At ff_hot the two paths kept second-axis codes one LSB apart (7 and -8). The basis vectors keep their ratio and angle to 0.4% and 0.5 deg, and the spread of HRR1 is the trim's rounding: at ff_hot the two refinements stop 1 to 2 LSB from the output null. The held bench at 85 C, 1.08 V gives 17.0, 14.9 and 16.7 dB against 15.5, 13.1 and 16.5 dB with an unchanged feedthrough drift, and its settling at ss rises from 0.053 to 0.079 LSB after the step from the basis code.
+- Mend as built (circuit/vec_tuner.sp): every leg has XTS between TAIL and the tail device's drain (SINK) and XTF between its source (FOOT) and VSS, one 2 um finger of l = 0.13 um for each unit cell (w = n x 2 um, ng = n), both gated by MAG. At ss, -40 C, 1.08 V they drop about 4 and 3 mV (schematic, a transient of the core_path bench's circuit at the code -31, -2). The reference gets the same cells, always on: XRS (12 cells) above XREF, and one foot switch XRF (18 cells) under both XREF and the cascode bias tail XVT, which carry 12 and 6 unit currents. XVS (6 cells) above XVT lifts VB_MID, and with it the tails, by a selected leg's two drops, so the tail devices lose 1.6 mV of Vds at that point instead of 11 mV with the reference copies alone (schematic, same transient).
+- Layout (layout/core_path.py): the tails now lie under the cascodes, right above the logic, each two-finger slot an island of its own on its leg's source. Each leg's drain and source tracks run along the tail row side by side, with a VSS shield between every two legs, so that no leg's drain runs beside another's. Each leg's XTF and XTS rows sit right above the tails, and only TAIL runs on to the cascode rows. The extraction couples two legs' drains by 0.24 fF at most, against 10 to 16 fF between two legs' tails before. The first drawing put leg 0's drain beside the reference's drain (17 fF). The reference wanders by about 5 mV peak to peak over 4.5 ns while it settles, and the main axis' unselected leg 0 read 1.06% at ff, -40 C and 1.33% at ss, -40 C. A VSS shield between them removed it.
+
+The mend meets the aim at every point run (extracted, 1.08 V). Before is the last commit ahead of the mend (619d49a) run the same way, and each after run is `signoff sim signoff/tripler.toml review --corner C --at vdd=1.08 --at temp=T -j 1` with `--out build/rv_ff_cold`, `rv_ss_cold`, `rv_ss_hot` and `rv_tt_hot`:
+
+| Point | off_leg_share_pct before | after |
+|---|---|---|
+| ff, -40 C | 4.15% | 0.20% |
+| ss, -40 C | 8.32% | 0.17% |
+| ss, 85 C | 3.78% | 0.16% |
+| tt, 85 C | 5.58% | 0.15% |
+
+The margins move by 1 mV or less, and the trimmed codes are the same except at ff, -40 C, where the second axis moved from 5, -6 to 7, -7:
+
+| Point | Doubler (mV) before, after | Tuner pairs (mV) before, after | Tuner tails (mV) before, after |
+|---|---|---|---|
+| ff, -40 C | 65.9, 65.3 | 261.6, 261.5 | -25.8, -26.5 |
+| ss, -40 C | 57.4, 57.5 | 367.2, 367.6 | -26.9, -26.5 |
+| ss, 85 C | 84.6, 84.5 | 283.3, 284.1 | -51.9, -50.9 |
+| tt, 85 C | 88.9, 88.9 | 226.7, 227.5 | -51.6, -51.1 |
+
+Note that the review prints the tails' margin negative before and after the mend. It is no row, and it says that the selected tails sit under the model's Vdsat at these points.
+
+- The tripler bench at tt (extracted, `signoff sim signoff/tripler.toml tripler --corner tt --out build/trip_tt -j 1`) gives HRR1 31.2 dB against 30.3 dB, gain 0.45 against 0.28 dB, phase error 0.63 against 1.31 deg, 13.57 against 13.56 mW and settling 0.096 against 0.060 LSB. The codes on path I are -31, 3 against -32, 3.
+- Not fixed: the settling row at ff_hot. It reads 0.114 LSB, over its 0.1 (extracted, `signoff sim signoff/tripler.toml tripler --corner ff_hot --out build/trip_ff -j 1`), and 0.056 LSB at ss_cold (`--out build/trip_ss`). The worst window follows the verify run's step from the basis code (0.31 mV of drift at the summing node), and the next follows the basis run's last step, which swaps the main axis' leg 5 for the second axis' leg 5 (0.25 mV). An unselected leg's TAIL no longer sits at VSS. Its own pairs' common source pumps it through the select and cascode island (about 0.8 fF a unit on each side, extracted) and the cascode, which rectifies, so a deselected leg no longer pulls IB_CASC down against the leg being selected. Its SINK and FOOT also share their charge through the floating channel at deselection, which pulls NB down by up to 28 mV.
+- Tried and not kept: a switch from TAIL to VSS gated by MAG_B (w = 2 um) holds the settling row (0.073 LSB at ff_hot, 0.069 at tt), but it returns that pumped current to VSS, 0.25 to 0.37 uA a unit at peak at ff, -40 C and 0.64 uA in leg 0 at ss, -40 C (9% of a selected tail's peak), about what the tail devices carried before the mend (extracted, the review probe runs saved with that switch). The bench does not see it, because it passes no tail device. A cascode bias branch of twelve unit currents (XRV as XRO) gave 0.102 LSB at ff_hot for 0.11 mW more.
