@@ -16,8 +16,8 @@ CODE_EDGE = 100e-12         # code pin rise and fall
 LO_RAMP_PERIODS = 3         # LO amplitude rise, raised cosine
 PERIODS = 4                 # FFT window, whole LO periods; its two halves give the settling drift
 FIRST_SETTLE_PERIODS = 12   # after the LO starts, while the tuner's reference follows the LO's arrival
-STEP_SETTLE_PERIODS = 5     # after a code step
-RESUME_SETTLE_PERIODS = 7   # after the code step that starts a run from a saved state
+STEP_SETTLE_PERIODS = 6     # after a code step
+RESUME_SETTLE_PERIODS = 8   # after the code step that starts a run from a saved state
 STEPS_PER_PERIOD = 64       # largest transient step
 
 # PROBES

@@ -275,8 +275,9 @@ The margins move by 1 mV or less, and the trimmed codes are the same except at f
 Note that the review prints the tails' margin negative before and after the mend. It is no row, and it says that the selected tails sit under the model's Vdsat at these points.
 
 - The tripler bench at tt (extracted, `signoff sim signoff/tripler.toml tripler --corner tt --out build/trip_tt -j 1`) gives HRR1 31.2 dB against 30.3 dB, gain 0.45 against 0.28 dB, phase error 0.63 against 1.31 deg, 13.57 against 13.56 mW and settling 0.096 against 0.060 LSB. The codes on path I are -31, 3 against -32, 3.
-- Not fixed: the settling row at ff_hot. It reads 0.114 LSB, over its 0.1 (extracted, `signoff sim signoff/tripler.toml tripler --corner ff_hot --out build/trip_ff -j 1`), and 0.056 LSB at ss_cold (`--out build/trip_ss`). The worst window follows the verify run's step from the basis code (0.31 mV of drift at the summing node), and the next follows the basis run's last step, which swaps the main axis' leg 5 for the second axis' leg 5 (0.25 mV). An unselected leg's TAIL no longer sits at VSS. Its own pairs' common source pumps it through the select and cascode island (about 0.8 fF a unit on each side, extracted) and the cascode, which rectifies, so a deselected leg no longer pulls IB_CASC down against the leg being selected. Its SINK and FOOT also share their charge through the floating channel at deselection, which pulls NB down by up to 28 mV.
+- Settling at ff_hot, fixed by a longer wait: It reads 0.114 LSB, over its 0.1 (extracted, `signoff sim signoff/tripler.toml tripler --corner ff_hot --out build/trip_ff -j 1`), and 0.056 LSB at ss_cold (`--out build/trip_ss`). The worst window follows the verify run's step from the basis code (0.31 mV of drift at the summing node), and the next follows the basis run's last step, which swaps the main axis' leg 5 for the second axis' leg 5 (0.25 mV). An unselected leg's TAIL no longer sits at VSS. Its own pairs' common source pumps it through the select and cascode island (about 0.8 fF a unit on each side, extracted) and the cascode, which rectifies, so a deselected leg no longer pulls IB_CASC down against the leg being selected. Its SINK and FOOT also share their charge through the floating channel at deselection, which pulls NB down by up to 28 mV.
 - Tried and not kept: a switch from TAIL to VSS gated by MAG_B (w = 2 um) holds the settling row (0.073 LSB at ff_hot, 0.069 at tt), but it returns that pumped current to VSS, 0.25 to 0.37 uA a unit at peak at ff, -40 C and 0.64 uA in leg 0 at ss, -40 C (9% of a selected tail's peak), about what the tail devices carried before the mend (extracted, the review probe runs saved with that switch). The bench does not see it, because it passes no tail device. A cascode bias branch of twelve unit currents (XRV as XRO) gave 0.102 LSB at ff_hot for 0.11 mW more.
+- Fix: the trim waits one LO period more after each code step, 6 periods in the basis run and 8 in a run that starts from a saved state, which the charge's decay of about two periods turns into a factor of 0.6. With the output stages coupled and the mend drawn, the tripler bench then gives 0.069 LSB at tt and 0.083 LSB at ff_hot (extracted, `signoff sim signoff/tripler.toml tripler --corner tt,ff_hot -j 2 --out build/trip3`), against 0.095 and 0.113 LSB with 5 and 7 periods (`--out build/trip2`). A verify or refinement run takes 12 periods in place of 11.
 
 ## Tuner tails held at the reference's Vds (hrr1_held, attempt 4)
 
