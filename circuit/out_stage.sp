@@ -114,9 +114,9 @@ XC3T SC3 NREF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=24 $ 12 cells, 0.15 mA
 * OUTPUT PAIR
 X5P OUT_N G5P S5 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G5 light
 X5N OUT_P G5N S5 VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ narrow to keep G5 light
-X5T S5 NREF VSS VSS sg13_lv_nmos w=696u l=0.5u ng=174 $ 87 cells, 1.05 mA, sets the output swing
+X5T S5 NREF VSS VSS sg13_lv_nmos w=664u l=0.5u ng=166 $ 83 cells, 1.0 mA, sets the output swing
 X5KP G5P OUT_P cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
 X5KN G5N OUT_N cap_cmim w=2.45u l=2.45u $ 9 fF, cancels Cgd
-X5RP VDD OUT_N VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.41 V drop
-X5RN VDD OUT_P VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.41 V drop
+X5RP VDD OUT_N VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.39 V drop
+X5RN VDD OUT_P VSS rppd w=2u l=5.72u $ R_L 780 ohm, output pole below 3fo with 100 fF, 0.39 V drop
 .ends out_stage

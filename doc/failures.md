@@ -339,7 +339,7 @@ With the tails held at the reference's Vds (attempt 4), the held row's worst poi
 
 The review bench gave the gain-stage tails -20 to -38 mV and the output tail -13 to -24 mV at 85 C and 1.08 V, where the stage's load drops leave the pairs' sources under the tails' Vdsat, which is 0.13 to 0.15 V in weak inversion and does not fall with width. With the couplers the split tails of stages 3 and 4, whose sources swing with 3fo, read -26 to -43 mV.
 
-- Fix: stages 3 and 4 run on one tail a pair, the load drops of stages 0 to 4 fell by 7 to 15%, the output tail runs at 1.05 mA in place of 1.2 mA, and the tail reference XNT has 12 cells at 0.17 mA in place of 16 at 0.23 mA, which keeps the power at tt at 13.49 mW with the couplers and the tuner's cascode bias.
+- Fix: stages 3 and 4 run on one tail a pair, the load drops of stages 0 to 4 fell by 7 to 15%, the output tail runs at 1.0 mA in place of 1.2 mA, and the tail reference XNT has 12 cells at 0.17 mA in place of 16 at 0.23 mA. With the couplers, the tuner's cascode bias and the unselected legs' switches the power at tt is 13.39 mW, and the gain at ss, 85 C, 1.08 V is -6.45 dB (extracted, `signoff sim signoff/tripler.toml tripler --corner tt --out build/trip4` and `--corner ss_cold --at temp=85 --out build/trip4s`); with the output tail at 1.05 mA they were 13.50 mW and -6.20 dB.
 - Result (`build/sim1`, review bench at 1.08 V): gain-stage tails 7.9 to 61.7 mV and output tail 24.6 to 95.8 mV over tt, ss and ff at -40 and 85 C, against the rows' 0 mV. The least is at ff, 85 C. The fold sources keep 32 mV at ss.
 
 ## HRR1 falling across the band (hrr1_typ_stretch, attempt 1)
