@@ -28,9 +28,9 @@ Each corner's row is its worse path.
 
 | Corner | Carrier (V peak) | Noise (V^2/Hz) | Added floor (dBc/Hz) | LO noise rise (dB) |
 |---|---|---|---|---|
-| tt | 0.660 | 3.39e-14 | -131.1 | 9.54 |
-| ss_cold | 0.429 | 9.88e-15 | -132.7 | 9.54 |
-| ff_hot | 0.770 | 9.9e-14 | -127.8 | 9.54 |
+| tt | 0.629 | 9.67e-15 | -136.1 | 9.54 |
+| ss_cold | 0.388 | 3.34e-15 | -136.5 | 9.54 |
+| ff_hot | 0.789 | 3.51e-14 | -132.5 | 9.54 |
 
 The shares give the part of each output's noise that comes from each block, averaged over the instants.
 
@@ -38,25 +38,25 @@ The shares give the part of each output's noise that comes from each block, aver
 
 | Path | Carrier (V peak) | Noise (V^2/Hz) | Floor (dBc/Hz) | Spread over phases (dB) | Output stage | core_path | Bias | LO source |
 |---|---|---|---|---|---|---|---|---|
-| I | 0.660 | 3.39e-14 | -131.1 | 21.8 | 83.0% | 17.0% | < 0.1% | < 0.1% |
-| Q | 0.662 | 3.31e-14 | -131.2 | 20.1 | 83.0% | 17.0% | < 0.1% | < 0.1% |
+| I | 0.629 | 9.67e-15 | -136.1 | 21.5 | 84.3% | 15.7% | < 0.1% | < 0.1% |
+| Q | 0.630 | 9.67e-15 | -136.1 | 21.8 | 84.3% | 15.7% | < 0.1% | < 0.1% |
 
-The trimmed codes are II -33, IQ 3, QI -4, QQ -33. Every other instant alone gives a floor within 0.27 dB of this one.
+The trimmed codes are II -28, IQ -2, QI 2, QQ -28. Every other instant alone gives a floor within 0.46 dB of this one.
 
 ### ss_cold (ss, 1.08 V, -40 C, wcs passives)
 
 | Path | Carrier (V peak) | Noise (V^2/Hz) | Floor (dBc/Hz) | Spread over phases (dB) | Output stage | core_path | Bias | LO source |
 |---|---|---|---|---|---|---|---|---|
-| I | 0.429 | 9.88e-15 | -132.7 | 21.7 | 82.7% | 17.3% | < 0.1% | < 0.1% |
-| Q | 0.429 | 9.78e-15 | -132.8 | 20.1 | 82.7% | 17.3% | < 0.1% | < 0.1% |
+| I | 0.388 | 3.34e-15 | -136.6 | 16.7 | 84.6% | 15.3% | < 0.1% | < 0.1% |
+| Q | 0.388 | 3.34e-15 | -136.5 | 16.6 | 84.6% | 15.3% | < 0.1% | < 0.1% |
 
-The trimmed codes are II -34, IQ 1, QI -1, QQ -34. Every other instant alone gives a floor within 0.01 dB of this one.
+The trimmed codes are II -29, IQ 0, QI 0, QQ -29. Every other instant alone gives a floor within 0.04 dB of this one.
 
 ### ff_hot (ff, 1.32 V, 85 C, bcs passives)
 
 | Path | Carrier (V peak) | Noise (V^2/Hz) | Floor (dBc/Hz) | Spread over phases (dB) | Output stage | core_path | Bias | LO source |
 |---|---|---|---|---|---|---|---|---|
-| I | 0.770 | 9.9e-14 | -127.8 | 18.9 | 84.6% | 15.4% | < 0.1% | < 0.1% |
-| Q | 0.770 | 9.9e-14 | -127.8 | 18.6 | 84.6% | 15.4% | < 0.1% | < 0.1% |
+| I | 0.789 | 3.51e-14 | -132.5 | 23.8 | 85.6% | 14.4% | < 0.1% | < 0.1% |
+| Q | 0.789 | 3.51e-14 | -132.5 | 24.0 | 85.6% | 14.4% | < 0.1% | < 0.1% |
 
-The trimmed codes are II -31, IQ 6, QI -6, QQ -31. Every other instant alone gives a floor within 0.19 dB of this one.
+The trimmed codes are II -29, IQ -1, QI 1, QQ -29. Every other instant alone gives a floor within 0.65 dB of this one.
