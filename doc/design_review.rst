@@ -582,7 +582,7 @@ Cases of the model and the views
      - Every net is held at its transient voltage through 1 H to a source, so the operating point is the transient's instant while the inductors stay open at 3fo.
      - ``tests/test_phase_noise.py``; doc/phase-noise.md
    * - V6
-     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 3, 4 and 3 dB below that level at tt, ss_cold and ff_hot, and 4 dB above it at ss_cold, while it holds to +6 dBm at tt and ff_hot (make sweep-pin, model fitted about the extracted core's trimmed code).
+     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 5, 5 and 6 dB below that level at tt, ss_cold and ff_hot, and 6 dB above it at ss_cold, where the gain also falls under -8 dB from +5 dBm, while it holds to +6 dBm at tt and ff_hot (make sweep-pin, model fitted about the extracted core's trimmed code, cascoded tuner and coupled output stage).
      - moderate
      - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws. The datasheet's level table names the swept levels that lie within the model's measured accuracy (case V4).
      - doc/sweep-pin.md (make sweep-pin), model
