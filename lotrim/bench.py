@@ -45,11 +45,14 @@ class Trim:
 
     def measure(self, codes, frequency, name):
         """Figures of the tripler at one code and frequency, with each path's fundamental at the
-        summing node (residual) and at the output (output), which the refinements null.
+        summing node (residual), which the refinements null, and at the output (output).
 
         After the first run, each run starts from the state that the last one left, settled at
         a whole LO period, so it needs only the settling of a code step."""
-        settle = deck.RESUME_SETTLE_PERIODS if self.start else deck.FIRST_SETTLE_PERIODS
+        if self.start:
+            settle = deck.settle_periods(deck.RESUME_SETTLE_PERIODS, self.start.codes, codes)
+        else:
+            settle = deck.FIRST_SETTLE_PERIODS
         run = Run(frequency, [Segment(codes, settle)], name, start=self.start)
         found = self.simulate(run)[0]
         result = figures.tripler_figures(found["out_i"], found["out_q"], found["lo_i"], found["lo_q"])
@@ -67,8 +70,9 @@ class Trim:
         zero = {}
         main = {MAIN[path]: solve.BASIS_STEP for path in PATHS}
         second = {SECOND[path]: solve.BASIS_STEP for path in PATHS}
-        segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS), Segment(main, deck.STEP_SETTLE_PERIODS),
-                    Segment(second, deck.STEP_SETTLE_PERIODS)]
+        segments = [Segment(zero, deck.FIRST_SETTLE_PERIODS),
+                    Segment(main, deck.settle_periods(deck.STEP_SETTLE_PERIODS, zero, main)),
+                    Segment(second, deck.settle_periods(deck.STEP_SETTLE_PERIODS, main, second))]
         found = self.simulate(Run(TRIM_FREQUENCY, segments, name))
         self.basis = {path: solve.basis(*(segment[f"sum_{path}"][1] for segment in found)) for path in PATHS}
         return found

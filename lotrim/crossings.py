@@ -28,7 +28,8 @@ POINTS = [
 FIGURES = {
     "tripler": ["hrr1_db", "gain_db", "power_mw", "feedthrough_i_lsb", "codes_clamped"],
     "review": ["margin_doubler_mv", "margin_switch_mv", "margin_tuner_pair_mv", "margin_tuner_tail_mv",
-               "margin_common_gate_mv", "margin_output_pair_mv", "common_gate_min_ma"],
+               "margin_tuner_cascode_mv", "margin_common_gate_mv", "margin_output_pair_mv", "margin_fold_mv",
+               "margin_gain_tail_mv", "margin_output_tail_mv", "off_leg_share_pct", "common_gate_min_ma"],
     "startup": ["t_start_ns"],
 }
 

@@ -651,13 +651,14 @@ def trim_section():
             "- The fundamental phasors at the summing node give the feedthrough and the two tuner vectors, and a "
             "2 x 2 solve gives the code, rounded and clamped to 63.",
             "- A verify transient measures the output at that code. Up to two more solves around it null the summing "
-            "node and then the output.",
+            "node again.",
             "- The code with the best HRR1 at the output is kept.",
         ]),
         f"The harmonics come from an FFT over {deck.PERIODS} whole LO periods after {deck.FIRST_SETTLE_PERIODS} "
         f"periods of settling ({deck.STEP_SETTLE_PERIODS} after a code step). Each run after a trim's first starts "
         f"from the node voltages that the previous run left at a whole LO period, steps its code just after the start "
-        f"and settles {deck.RESUME_SETTLE_PERIODS} periods before its window.",
+        f"and settles {deck.RESUME_SETTLE_PERIODS} periods before its window. A step that deselects {deck.LEAP_UNITS} "
+        f"unit cells or more on an axis settles {deck.LEAP_PERIODS} periods longer.",
         "A trimmed code holds HRR1 over a few dB of LO level only (input-level sweep above, model), so the trim "
         "runs at the LO level of use.",
     ])

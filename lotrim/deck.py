@@ -18,6 +18,8 @@ PERIODS = 4                 # FFT window, whole LO periods; its two halves give 
 FIRST_SETTLE_PERIODS = 12   # after the LO starts, while the tuner's reference follows the LO's arrival
 STEP_SETTLE_PERIODS = 6     # after a code step
 RESUME_SETTLE_PERIODS = 8   # after the code step that starts a run from a saved state
+LEAP_PERIODS = 2            # more after a step that deselects LEAP_UNITS unit cells or more on an axis
+LEAP_UNITS = 16
 STEPS_PER_PERIOD = 64       # largest transient step
 
 # PROBES
@@ -113,6 +115,15 @@ class Run:
             time += (segment.settle_periods + PERIODS) * period
             segment.end = time
         self.stop = time
+
+
+def settle_periods(periods, saved, codes):
+    """Settling after a step from the codes saved to codes, which takes periods if it is small.
+
+    A deselected leg's floating tail keeps its charge and kicks the cascode bias line, which then
+    recovers over a few LO periods, so a step that drops many unit cells on one axis settles longer."""
+    dropped = max(abs(saved.get(key, 0)) & ~abs(codes.get(key, 0)) for key in AXES)
+    return periods + LEAP_PERIODS if dropped >= LEAP_UNITS else periods
 
 
 def code_pins(codes):

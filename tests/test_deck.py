@@ -45,6 +45,25 @@ def test_a_resumed_run_steps_from_the_saved_code_at_full_lo():
     assert all(" * 1 * cos(" in line for line in lines if line.startswith("Blo"))
 
 
+def test_a_step_that_drops_many_unit_cells_settles_longer():
+    short = deck.RESUME_SETTLE_PERIODS
+    long = short + deck.LEAP_PERIODS
+    assert long > short
+    cases = [
+        ({("i", "q"): 32}, {("i", "i"): -28, ("i", "q"): -1}, long),   # from the basis code
+        ({("i", "i"): 32}, {("i", "q"): 32}, long),                     # the basis run's last step
+        ({}, {("i", "i"): 32}, short),
+        ({("i", "i"): -28}, {("i", "i"): -29}, short),
+        ({("i", "i"): -31}, {("i", "i"): -32}, long),                   # 31 cells dropped at the carry
+        ({("i", "i"): -32}, {("i", "i"): -31}, long),
+        ({("q", "i"): 3}, {("q", "i"): -3}, short),                     # sign only, every leg stays on
+        ({("q", "q"): 15}, {}, short),
+        ({("q", "q"): 16}, {}, long),
+    ]
+    for saved, codes, expected in cases:
+        assert deck.settle_periods(short, saved, codes) == expected
+
+
 def test_every_run_ends_on_a_whole_period_and_leaves_its_state():
     period = 1 / 813.5e6
     corner = deck.Corner("* header\n", "cells.spice", ".", 1.2, 27)

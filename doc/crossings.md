@@ -10,26 +10,30 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 23.953 | dB | ss_cold | 23.953 | 23.953 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 23.953 | dB | ss_cold | 23.953 | 23.953 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 28.99 | dB | ss_cold | 28.99 | 28.99 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -3.5281 | dB | ss_cold | -3.5281 | -3.5281 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 34.657 | ns | ss_cold temp=-40 | 34.095 | 34.657 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.266 | mW | ss_cold | 8.266 | 8.266 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 28.99 | dB | ss_cold | 28.99 | 28.99 | missed on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 23.953 | dB | ss_cold | 23.953 | 23.953 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.050644 | LSB | ss_cold | 0.050644 | 0.050644 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 271.89 | mV | ss_cold temp=85 vdd=1.08 | 271.89 | 355.19 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 62.648 | mV | ss_cold temp=-40 vdd=1.08 | 62.648 | 88.139 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.1125 | dB | ss_cold temp=85 | -6.1125 | -6.1125 | met on the schematic |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 30.391 | dB | ss_cold temp=85 | 30.391 | 30.391 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -4.3802 | dB | ss_cold | -4.3802 | -4.3802 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 33.772 | ns | ss_cold temp=-40 | 32.207 | 33.772 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.2178 | mW | ss_cold | 8.2178 | 8.2178 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 30.586 | dB | ss_cold | 30.586 | 30.586 | missed on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 30.863 | dB | ss_cold | 30.863 | 30.863 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.044698 | LSB | ss_cold | 0.044698 | 0.044698 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.01 | mV | ss_cold temp=85 vdd=1.08 | 285.01 | 368.68 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 58.245 | mV | ss_cold temp=-40 vdd=1.08 | 58.245 | 84.745 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.1709 | % | ss_cold temp=-40 vdd=1.08 | 0.16001 | 0.1709 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 31.686 | mV | ss_cold temp=-40 vdd=1.08 | 31.686 | 32.136 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.935 | mV | ss_cold temp=85 vdd=1.08 | 12.935 | 61.394 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.741 | mV | ss_cold temp=85 vdd=1.08 | 32.741 | 98.893 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.445 | dB | ss_cold temp=85 | -6.445 | -6.445 | met on the schematic |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.138 | dB | ss_cold temp=85 | 37.138 | 37.138 | met on the schematic |
 
-- tripler (ss_cold): hrr1_db 28.99, gain_db -3.52806, power_mw 8.26598, feedthrough_i_lsb 34.3998, codes_clamped 0
-- tripler (ss_cold_temp_85): hrr1_db 30.3908, gain_db -6.11255, power_mw 8.84793, feedthrough_i_lsb 34.4808, codes_clamped 0
-- review (ss_cold_temp_-40_vdd_1.08): margin_doubler_mv 62.6485, margin_switch_mv 245.52, margin_tuner_pair_mv 355.189, margin_tuner_tail_mv 64.878, margin_common_gate_mv 171.332, margin_output_pair_mv 105.246, common_gate_min_ma 0.302464
-- review (ss_cold_temp_85_vdd_1.08): margin_doubler_mv 88.1393, margin_switch_mv 131.014, margin_tuner_pair_mv 271.889, margin_tuner_tail_mv 65.5376, margin_common_gate_mv 154.584, margin_output_pair_mv 133.853, common_gate_min_ma 0.361432
-- startup (ss_cold_temp_-40): t_start_ns 34.6574
-- startup (ss_cold_temp_85): t_start_ns 34.0947
+- tripler (ss_cold): hrr1_db 30.5859, gain_db -4.38018, power_mw 8.21778, feedthrough_i_lsb 30.3175, codes_clamped 0
+- tripler (ss_cold_temp_85): hrr1_db 37.1381, gain_db -6.44504, power_mw 8.80093, feedthrough_i_lsb 31.8324, codes_clamped 0
+- review (ss_cold_temp_-40_vdd_1.08): margin_doubler_mv 58.2454, margin_switch_mv 253.467, margin_tuner_pair_mv 368.675, margin_tuner_tail_mv -26.4879, margin_tuner_cascode_mv -29.1423, margin_common_gate_mv 171.377, margin_output_pair_mv 135.804, margin_fold_mv 31.6862, margin_gain_tail_mv 61.3937, margin_output_tail_mv 98.8934, off_leg_share_pct 0.170896, common_gate_min_ma 0.303558
+- review (ss_cold_temp_85_vdd_1.08): margin_doubler_mv 84.745, margin_switch_mv 138.191, margin_tuner_pair_mv 285.013, margin_tuner_tail_mv -50.7573, margin_tuner_cascode_mv -18.8036, margin_common_gate_mv 154.619, margin_output_pair_mv 155.457, margin_fold_mv 32.1365, margin_gain_tail_mv 12.935, margin_output_tail_mv 32.7409, off_leg_share_pct 0.160006, common_gate_min_ma 0.362393
+- startup (ss_cold_temp_-40): t_start_ns 33.7719
+- startup (ss_cold_temp_85): t_start_ns 32.2069
 
 ## ss, 1.08 V, 85 C, wcs passives
 
@@ -37,23 +41,27 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 19.193 | dB | ss_cold temp=85.0 | 19.193 | 19.193 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 19.193 | dB | ss_cold temp=85.0 | 19.193 | 19.193 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 30.391 | dB | ss_cold temp=85.0 | 30.391 | 30.391 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -6.1125 | dB | ss_cold temp=85.0 | -6.1125 | -6.1125 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 34.095 | ns | ss_cold temp=85.0 | 34.095 | 34.095 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.8479 | mW | ss_cold temp=85.0 | 8.8479 | 8.8479 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 30.391 | dB | ss_cold temp=85.0 | 30.391 | 30.391 | missed on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 19.193 | dB | ss_cold temp=85.0 | 19.193 | 19.193 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.045814 | LSB | ss_cold temp=85.0 | 0.045814 | 0.045814 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 271.89 | mV | ss_cold temp=85.0 vdd=1.08 | 271.89 | 271.89 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 88.139 | mV | ss_cold temp=85.0 vdd=1.08 | 88.139 | 88.139 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.1125 | dB | ss_cold temp=85.0 | -6.1125 | -6.1125 | met on the schematic |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 30.391 | dB | ss_cold temp=85.0 | 30.391 | 30.391 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -6.445 | dB | ss_cold temp=85.0 | -6.445 | -6.445 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 32.207 | ns | ss_cold temp=85.0 | 32.207 | 32.207 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.8009 | mW | ss_cold temp=85.0 | 8.8009 | 8.8009 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.069356 | LSB | ss_cold temp=85.0 | 0.069356 | 0.069356 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.01 | mV | ss_cold temp=85.0 vdd=1.08 | 285.01 | 285.01 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 84.745 | mV | ss_cold temp=85.0 vdd=1.08 | 84.745 | 84.745 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16001 | % | ss_cold temp=85.0 vdd=1.08 | 0.16001 | 0.16001 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.136 | mV | ss_cold temp=85.0 vdd=1.08 | 32.136 | 32.136 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.935 | mV | ss_cold temp=85.0 vdd=1.08 | 12.935 | 12.935 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.741 | mV | ss_cold temp=85.0 vdd=1.08 | 32.741 | 32.741 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.445 | dB | ss_cold temp=85.0 | -6.445 | -6.445 | met on the schematic |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic |
 
-- tripler (ss_cold_temp_85.0): hrr1_db 30.3908, gain_db -6.11255, power_mw 8.84793, feedthrough_i_lsb 34.4808, codes_clamped 0
-- review (ss_cold_temp_85.0_vdd_1.08): margin_doubler_mv 88.1393, margin_switch_mv 131.014, margin_tuner_pair_mv 271.889, margin_tuner_tail_mv 65.5376, margin_common_gate_mv 154.584, margin_output_pair_mv 133.853, common_gate_min_ma 0.361432
-- startup (ss_cold_temp_85.0): t_start_ns 34.0947
+- tripler (ss_cold_temp_85.0): hrr1_db 37.1381, gain_db -6.44504, power_mw 8.80093, feedthrough_i_lsb 31.8324, codes_clamped 0
+- review (ss_cold_temp_85.0_vdd_1.08): margin_doubler_mv 84.745, margin_switch_mv 138.191, margin_tuner_pair_mv 285.013, margin_tuner_tail_mv -50.7573, margin_tuner_cascode_mv -18.8036, margin_common_gate_mv 154.619, margin_output_pair_mv 155.457, margin_fold_mv 32.1365, margin_gain_tail_mv 12.935, margin_output_tail_mv 32.7409, off_leg_share_pct 0.160006, common_gate_min_ma 0.362393
+- startup (ss_cold_temp_85.0): t_start_ns 32.2069
 
 ## ff, 1.08 V, -40 C, bcs passives
 
@@ -61,23 +69,27 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 28.784 | dB | ff_hot temp=-40.0 vdd=1.08 | 28.784 | 28.784 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 28.784 | dB | ff_hot temp=-40.0 vdd=1.08 | 28.784 | 28.784 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 35.31 | dB | ff_hot temp=-40.0 vdd=1.08 | 35.31 | 35.31 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -0.303 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.303 | -0.303 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 31.874 | ns | ff_hot temp=-40.0 vdd=1.08 | 31.874 | 31.874 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 12.887 | mW | ff_hot temp=-40.0 vdd=1.08 | 12.887 | 12.887 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 35.31 | dB | ff_hot temp=-40.0 vdd=1.08 | 35.31 | 35.31 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 30.834 | dB | ff_hot temp=-40.0 vdd=1.08 | 30.834 | 30.834 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.039726 | LSB | ff_hot temp=-40.0 vdd=1.08 | 0.039726 | 0.039726 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 254.96 | mV | ff_hot temp=-40.0 vdd=1.08 | 254.96 | 254.96 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.647 | mV | ff_hot temp=-40.0 vdd=1.08 | 68.647 | 68.647 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -0.303 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.303 | -0.303 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 35.31 | dB | ff_hot temp=-40.0 vdd=1.08 | 35.31 | 35.31 | met on the schematic held at ss_cold only |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.747 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.747 | 26.747 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 26.747 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.747 | 26.747 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -0.80857 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80857 | -0.80857 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 31.923 | ns | ff_hot temp=-40.0 vdd=1.08 | 31.923 | 31.923 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 12.841 | mW | ff_hot temp=-40.0 vdd=1.08 | 12.841 | 12.841 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | missed on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 36.402 | dB | ff_hot temp=-40.0 vdd=1.08 | 36.402 | 36.402 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.033944 | LSB | ff_hot temp=-40.0 vdd=1.08 | 0.033944 | 0.033944 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 265.08 | mV | ff_hot temp=-40.0 vdd=1.08 | 265.08 | 265.08 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.712 | mV | ff_hot temp=-40.0 vdd=1.08 | 68.712 | 68.712 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19276 | % | ff_hot temp=-40.0 vdd=1.08 | 0.19276 | 0.19276 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.829 | mV | ff_hot temp=-40.0 vdd=1.08 | 64.829 | 64.829 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 49.745 | mV | ff_hot temp=-40.0 vdd=1.08 | 49.745 | 49.745 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 101.64 | mV | ff_hot temp=-40.0 vdd=1.08 | 101.64 | 101.64 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -0.80857 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80857 | -0.80857 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | met on the schematic held at ss_cold only |
 
-- tripler (ff_hot_temp_-40.0_vdd_1.08): hrr1_db 35.3102, gain_db -0.303004, power_mw 12.8874, feedthrough_i_lsb 31.6053, codes_clamped 0
-- review (ff_hot_temp_-40.0_vdd_1.08): margin_doubler_mv 68.6465, margin_switch_mv 164.703, margin_tuner_pair_mv 254.962, margin_tuner_tail_mv 80.3227, margin_common_gate_mv 147.051, margin_output_pair_mv -135.425, common_gate_min_ma 0.591654
-- startup (ff_hot_temp_-40.0_vdd_1.08): t_start_ns 31.874
+- tripler (ff_hot_temp_-40.0_vdd_1.08): hrr1_db 34.2814, gain_db -0.808571, power_mw 12.8411, feedthrough_i_lsb 29.4851, codes_clamped 0
+- review (ff_hot_temp_-40.0_vdd_1.08): margin_doubler_mv 68.7117, margin_switch_mv 167.716, margin_tuner_pair_mv 265.077, margin_tuner_tail_mv -25.1308, margin_tuner_cascode_mv -23.6147, margin_common_gate_mv 151.644, margin_output_pair_mv -114.31, margin_fold_mv 64.8286, margin_gain_tail_mv 49.7445, margin_output_tail_mv 101.635, off_leg_share_pct 0.192755, common_gate_min_ma 0.593832
+- startup (ff_hot_temp_-40.0_vdd_1.08): t_start_ns 31.9232
 
 ## ff, 1.08 V, 85 C, bcs passives
 
@@ -85,26 +97,30 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 23.362 | dB | ff_hot vdd=1.08 | 23.362 | 23.362 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 23.362 | dB | ff_hot vdd=1.08 | 23.362 | 23.362 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 46.236 | dB | ff_hot vdd=1.08 | 46.236 | 46.236 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -3.7128 | dB | ff_hot vdd=1.08 | -3.7128 | -3.7128 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 32.56 | ns | ff_hot temp=85 vdd=1.08 | 31.874 | 32.56 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 13.459 | mW | ff_hot vdd=1.08 | 13.459 | 13.459 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 46.236 | dB | ff_hot vdd=1.08 | 46.236 | 46.236 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 25.242 | dB | ff_hot vdd=1.08 | 25.242 | 25.242 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.03479 | LSB | ff_hot vdd=1.08 | 0.03479 | 0.03479 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 169.54 | mV | ff_hot temp=85 vdd=1.08 | 169.54 | 254.96 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.647 | mV | ff_hot temp=-40 vdd=1.08 | 68.647 | 92.109 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -3.7128 | dB | ff_hot temp=85 vdd=1.08 | -3.7128 | -3.7128 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 46.236 | dB | ff_hot temp=85 vdd=1.08 | 46.236 | 46.236 | met on the schematic held at ss_cold only |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 39.724 | dB | ff_hot vdd=1.08 | 39.724 | 39.724 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -2.4535 | dB | ff_hot vdd=1.08 | -2.4535 | -2.4535 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 31.923 | ns | ff_hot temp=-40 vdd=1.08 | 30.56 | 31.923 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 13.43 | mW | ff_hot vdd=1.08 | 13.43 | 13.43 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 39.724 | dB | ff_hot vdd=1.08 | 39.724 | 39.724 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.076311 | LSB | ff_hot vdd=1.08 | 0.076311 | 0.076311 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 177.09 | mV | ff_hot temp=85 vdd=1.08 | 177.09 | 265.08 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.712 | mV | ff_hot temp=-40 vdd=1.08 | 68.712 | 90.331 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19276 | % | ff_hot temp=-40 vdd=1.08 | 0.14217 | 0.19276 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.829 | mV | ff_hot temp=-40 vdd=1.08 | 64.829 | 68.985 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 7.4772 | mV | ff_hot temp=85 vdd=1.08 | 7.4772 | 49.745 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 30.779 | mV | ff_hot temp=85 vdd=1.08 | 30.779 | 101.64 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -2.4535 | dB | ff_hot temp=85 vdd=1.08 | -2.4535 | -2.4535 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 39.724 | dB | ff_hot temp=85 vdd=1.08 | 39.724 | 39.724 | met on the schematic held at ss_cold only |
 
-- tripler (ff_hot_temp_85_vdd_1.08): hrr1_db 46.2356, gain_db -3.71284, power_mw 13.4587, feedthrough_i_lsb 31.6544, codes_clamped 0
-- tripler (ff_hot_vdd_1.08): hrr1_db 46.2356, gain_db -3.71284, power_mw 13.4587, feedthrough_i_lsb 31.6544, codes_clamped 0
-- review (ff_hot_temp_-40_vdd_1.08): margin_doubler_mv 68.6465, margin_switch_mv 164.703, margin_tuner_pair_mv 254.962, margin_tuner_tail_mv 80.3227, margin_common_gate_mv 147.051, margin_output_pair_mv -135.425, common_gate_min_ma 0.591654
-- review (ff_hot_temp_85_vdd_1.08): margin_doubler_mv 92.1093, margin_switch_mv 47.4169, margin_tuner_pair_mv 169.542, margin_tuner_tail_mv 77.3717, margin_common_gate_mv 136.471, margin_output_pair_mv -27.0944, common_gate_min_ma 0.666356
-- startup (ff_hot_temp_-40_vdd_1.08): t_start_ns 31.874
-- startup (ff_hot_temp_85_vdd_1.08): t_start_ns 32.56
+- tripler (ff_hot_temp_85_vdd_1.08): hrr1_db 39.7244, gain_db -2.45354, power_mw 13.4296, feedthrough_i_lsb 30.4497, codes_clamped 0
+- tripler (ff_hot_vdd_1.08): hrr1_db 39.7244, gain_db -2.45354, power_mw 13.4296, feedthrough_i_lsb 30.4497, codes_clamped 0
+- review (ff_hot_temp_-40_vdd_1.08): margin_doubler_mv 68.7117, margin_switch_mv 167.716, margin_tuner_pair_mv 265.077, margin_tuner_tail_mv -25.1308, margin_tuner_cascode_mv -23.6147, margin_common_gate_mv 151.644, margin_output_pair_mv -114.31, margin_fold_mv 64.8286, margin_gain_tail_mv 49.7445, margin_output_tail_mv 101.635, off_leg_share_pct 0.192755, common_gate_min_ma 0.593832
+- review (ff_hot_temp_85_vdd_1.08): margin_doubler_mv 90.3308, margin_switch_mv 51.3354, margin_tuner_pair_mv 177.093, margin_tuner_tail_mv -51.0526, margin_tuner_cascode_mv -18.0539, margin_common_gate_mv 136.304, margin_output_pair_mv -63.657, margin_fold_mv 68.9851, margin_gain_tail_mv 7.47724, margin_output_tail_mv 30.7785, off_leg_share_pct 0.142165, common_gate_min_ma 0.662746
+- startup (ff_hot_temp_-40_vdd_1.08): t_start_ns 31.9232
+- startup (ff_hot_temp_85_vdd_1.08): t_start_ns 30.56
 
 ## ss, 1.08 V, -40 C, bcs passives
 
@@ -112,26 +128,30 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 27.834 | dB | ss_bcs | 27.834 | 27.834 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 27.834 | dB | ss_bcs | 27.834 | 27.834 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 36.617 | dB | ss_bcs | 36.617 | 36.617 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -3.1467 | dB | ss_bcs | -3.1467 | -3.1467 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 34.931 | ns | ss_bcs temp=85 | 34.678 | 34.931 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 10.828 | mW | ss_bcs | 10.828 | 10.828 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 36.617 | dB | ss_bcs | 36.617 | 36.617 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 27.834 | dB | ss_bcs | 27.834 | 27.834 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.037797 | LSB | ss_bcs | 0.037797 | 0.037797 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 292.65 | mV | ss_bcs temp=85 vdd=1.08 | 292.65 | 372.89 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 17.979 | mV | ss_bcs temp=-40 vdd=1.08 | 17.979 | 43.602 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -7.1874 | dB | ss_bcs temp=85 | -7.1874 | -7.1874 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 42.491 | dB | ss_bcs temp=85 | 42.491 | 42.491 | met on the schematic held at ss_cold only |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.257 | dB | ss_bcs | 33.257 | 33.257 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 33.257 | dB | ss_bcs | 33.257 | 33.257 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 39.982 | dB | ss_bcs | 39.982 | 39.982 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -3.7065 | dB | ss_bcs | -3.7065 | -3.7065 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 35.523 | ns | ss_bcs temp=85 | 33.849 | 35.523 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 10.772 | mW | ss_bcs | 10.772 | 10.772 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 39.982 | dB | ss_bcs | 39.982 | 39.982 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 33.767 | dB | ss_bcs | 33.767 | 33.767 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.040437 | LSB | ss_bcs | 0.040437 | 0.040437 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 301.46 | mV | ss_bcs temp=85 vdd=1.08 | 301.46 | 385.32 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 17.247 | mV | ss_bcs temp=-40 vdd=1.08 | 17.247 | 41.537 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16341 | % | ss_bcs temp=-40 vdd=1.08 | 0.13209 | 0.16341 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 45.008 | mV | ss_bcs temp=85 vdd=1.08 | 45.008 | 50.337 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 4.9136 | mV | ss_bcs temp=85 vdd=1.08 | 4.9136 | 50.895 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 19.366 | mV | ss_bcs temp=85 vdd=1.08 | 19.366 | 85.076 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -7.2009 | dB | ss_bcs temp=85 | -7.2009 | -7.2009 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 38.817 | dB | ss_bcs temp=85 | 38.817 | 38.817 | met on the schematic held at ss_cold only |
 
-- tripler (ss_bcs): hrr1_db 36.6172, gain_db -3.14674, power_mw 10.8281, feedthrough_i_lsb 35.1364, codes_clamped 0
-- tripler (ss_bcs_temp_85): hrr1_db 42.4913, gain_db -7.18735, power_mw 11.3744, feedthrough_i_lsb 35.0922, codes_clamped 0
-- review (ss_bcs_temp_-40_vdd_1.08): margin_doubler_mv 17.9788, margin_switch_mv 267.48, margin_tuner_pair_mv 372.895, margin_tuner_tail_mv 21.9617, margin_common_gate_mv 84.2238, margin_output_pair_mv 107.136, common_gate_min_ma 0.586871
-- review (ss_bcs_temp_85_vdd_1.08): margin_doubler_mv 43.6019, margin_switch_mv 153.987, margin_tuner_pair_mv 292.654, margin_tuner_tail_mv 23.6857, margin_common_gate_mv 77.6792, margin_output_pair_mv 185.334, common_gate_min_ma 0.625557
-- startup (ss_bcs_temp_-40): t_start_ns 34.6781
-- startup (ss_bcs_temp_85): t_start_ns 34.9313
+- tripler (ss_bcs): hrr1_db 39.9817, gain_db -3.70652, power_mw 10.7722, feedthrough_i_lsb 30.3257, codes_clamped 0
+- tripler (ss_bcs_temp_85): hrr1_db 38.8171, gain_db -7.20086, power_mw 11.3362, feedthrough_i_lsb 31.9492, codes_clamped 0
+- review (ss_bcs_temp_-40_vdd_1.08): margin_doubler_mv 17.2466, margin_switch_mv 271.163, margin_tuner_pair_mv 385.316, margin_tuner_tail_mv -32.7534, margin_tuner_cascode_mv -71.3018, margin_common_gate_mv 85.9862, margin_output_pair_mv 139.948, margin_fold_mv 50.3372, margin_gain_tail_mv 50.895, margin_output_tail_mv 85.0755, off_leg_share_pct 0.163409, common_gate_min_ma 0.581771
+- review (ss_bcs_temp_85_vdd_1.08): margin_doubler_mv 41.5367, margin_switch_mv 158.435, margin_tuner_pair_mv 301.462, margin_tuner_tail_mv -56.6817, margin_tuner_cascode_mv -66.7989, margin_common_gate_mv 78.7507, margin_output_pair_mv 194.261, margin_fold_mv 45.0075, margin_gain_tail_mv 4.91365, margin_output_tail_mv 19.3657, off_leg_share_pct 0.132089, common_gate_min_ma 0.620509
+- startup (ss_bcs_temp_-40): t_start_ns 33.8489
+- startup (ss_bcs_temp_85): t_start_ns 35.5225
 
 ## ff, 1.32 V, 85 C, wcs passives
 
@@ -139,23 +159,27 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 22.551 | dB | ff_wcs | 22.551 | 22.551 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 22.551 | dB | ff_wcs | 22.551 | 22.551 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 33.315 | dB | ff_wcs | 33.315 | 33.315 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | 1.7207 | dB | ff_wcs | 1.7207 | 1.7207 | met on the schematic |
-| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 33.008 | ns | ff_wcs temp=85 | 32.282 | 33.008 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 16.358 | mW | ff_wcs | 16.358 | 16.358 | missed on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 33.315 | dB | ff_wcs | 33.315 | 33.315 | missed on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 31.937 | dB | ff_wcs | 31.937 | 31.937 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.034996 | LSB | ff_wcs | 0.034996 | 0.034996 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 149.93 | mV | ff_wcs temp=85 vdd=1.08 | 149.93 | 236.4 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 118.84 | mV | ff_wcs temp=-40 vdd=1.08 | 118.84 | 151.34 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | 1.7207 | dB | ff_wcs temp=85 | 1.7207 | 1.7207 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 33.315 | dB | ff_wcs temp=85 | 33.315 | 33.315 | met on the schematic held at ss_cold only |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 21.25 | dB | ff_wcs | 21.25 | 21.25 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 21.25 | dB | ff_wcs | 21.25 | 21.25 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 40.792 | dB | ff_wcs | 40.792 | 40.792 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | 1.2937 | dB | ff_wcs | 1.2937 | 1.2937 | met on the schematic |
+| Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 32.849 | ns | ff_wcs temp=85 | 30.854 | 32.849 | met on the schematic |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 16.283 | mW | ff_wcs | 16.283 | 16.283 | missed on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 40.792 | dB | ff_wcs | 40.792 | 40.792 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 35.195 | dB | ff_wcs | 35.195 | 35.195 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.11345 | LSB | ff_wcs | 0.11345 | 0.11345 | missed on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 161.74 | mV | ff_wcs temp=85 vdd=1.08 | 161.74 | 249.71 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 113.52 | mV | ff_wcs temp=-40 vdd=1.08 | 113.52 | 146.25 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.20265 | % | ff_wcs temp=-40 vdd=1.08 | 0.15684 | 0.20265 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 41.948 | mV | ff_wcs temp=85 vdd=1.08 | 41.948 | 43.14 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 15.179 | mV | ff_wcs temp=85 vdd=1.08 | 15.179 | 60.521 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 45.194 | mV | ff_wcs temp=85 vdd=1.08 | 45.194 | 112.75 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | 1.2937 | dB | ff_wcs temp=85 | 1.2937 | 1.2937 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 40.792 | dB | ff_wcs temp=85 | 40.792 | 40.792 | met on the schematic held at ss_cold only |
 
-- tripler (ff_wcs): hrr1_db 33.3148, gain_db 1.72072, power_mw 16.3582, feedthrough_i_lsb 28.2214, codes_clamped 0
-- tripler (ff_wcs_temp_85): hrr1_db 33.3148, gain_db 1.72072, power_mw 16.3582, feedthrough_i_lsb 28.2214, codes_clamped 0
-- review (ff_wcs_temp_-40_vdd_1.08): margin_doubler_mv 118.845, margin_switch_mv 142.825, margin_tuner_pair_mv 236.398, margin_tuner_tail_mv 130.422, margin_common_gate_mv 238.335, margin_output_pair_mv -132.199, common_gate_min_ma 0.308519
-- review (ff_wcs_temp_85_vdd_1.08): margin_doubler_mv 151.34, margin_switch_mv 25.0794, margin_tuner_pair_mv 149.929, margin_tuner_tail_mv 137.802, margin_common_gate_mv 230.848, margin_output_pair_mv -105.428, common_gate_min_ma 0.375535
-- startup (ff_wcs_temp_-40): t_start_ns 32.2823
-- startup (ff_wcs_temp_85): t_start_ns 33.008
+- tripler (ff_wcs): hrr1_db 40.7916, gain_db 1.29372, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
+- tripler (ff_wcs_temp_85): hrr1_db 40.7916, gain_db 1.29372, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
+- review (ff_wcs_temp_-40_vdd_1.08): margin_doubler_mv 113.522, margin_switch_mv 150.58, margin_tuner_pair_mv 249.709, margin_tuner_tail_mv -21.9809, margin_tuner_cascode_mv 24.6428, margin_common_gate_mv 242.179, margin_output_pair_mv -95.8294, margin_fold_mv 43.1403, margin_gain_tail_mv 60.5213, margin_output_tail_mv 112.752, off_leg_share_pct 0.202652, common_gate_min_ma 0.298413
+- review (ff_wcs_temp_85_vdd_1.08): margin_doubler_mv 146.248, margin_switch_mv 32.7407, margin_tuner_pair_mv 161.737, margin_tuner_tail_mv -46.7843, margin_tuner_cascode_mv 38.2255, margin_common_gate_mv 230.599, margin_output_pair_mv -108.685, margin_fold_mv 41.9478, margin_gain_tail_mv 15.1793, margin_output_tail_mv 45.1941, off_leg_share_pct 0.15684, common_gate_min_ma 0.373231
+- startup (ff_wcs_temp_-40): t_start_ns 30.8544
+- startup (ff_wcs_temp_85): t_start_ns 32.849

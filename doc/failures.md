@@ -349,3 +349,11 @@ The stretch row (35 dB at tt, worst of band) stood at 30.2 dB: 37.7, 33.5 and 30
 - Run: basis transients of the extracted core at tt at 800, 813.5 and 827 MHz (a scratch driver around `lotrim.bench.Trim.basis_run`, with the output stage as coupled in attempt 5). Against the main-axis vector the feedthrough stands at 29.78, 29.84 and 29.89 LSB and +0.89, +1.00 and +1.11 deg, and the second axis keeps its angle to 0.1 deg. Over the band the summing node's residual therefore moves by about 0.06 LSB in size and 0.06 LSB across, under a tenth of the rounding. The core's and the tuner's phases follow each other, so the slope did not come from the summing node.
 - Cause: the old trim left a residual on the summing node to cancel the fundamental that the output stage made from 5fo, and that term moves with frequency through the stages' poles in a way the summing node's does not. Away from 813.5 MHz the two no longer cancelled.
 - Attempt: the output stages coupled in quadrature and the trim nulling the summing node (attempt 5 of hrr1_held). In `build/sim1` the tripler bench at tt gives 39.7, 40.3 and 41.7 dB at 800, 813.5 and 827 MHz, and the summing node keeps 1.4 to 1.9 mV of fundamental over the band (0.5 to 0.7 LSB of 2.67 mV), which is the trim's rounding. The stretch row is met there.
+
+## Settling at ff with wcs passives
+
+The range-crossing record found the settling row missed at ff, 1.32 V, 85 C with wcs passives: 0.113 LSB against 0.1 (`make crossings`, extracted core, build/crossings/point5). Each window's drift at that point showed two steps above the rest. The verify run's step from the basis code drifted by 0.307 mV, and the basis run's last step by 0.255 mV, against 0.02 to 0.04 mV for the refinements and the band runs.
+
+- Cause: both steps deselect 32 unit cells on one axis (the second axis from +32 to the trimmed code, and the main axis from +32 to zero). Each deselected leg's floating tail kicks the cascode bias line as at ff_hot (Current in unselected tuner legs), and a step that deselects a few cells leaves little.
+- First try: two more periods for the verify run alone gave 0.094 LSB, and the worst window moved to the basis run's last step (`signoff sim benches/crossings.toml tripler --corner ff_wcs -j 1`).
+- Fix: every step that deselects 16 unit cells or more on an axis settles two periods longer, in the basis run and in a run resumed from a saved state. The refinements and the band runs, whose steps are small, keep their length. The settling figure is then 0.066 LSB at that crossing, and 0.041, 0.045 and 0.052 LSB at tt, ss_cold and ff_hot (extracted, `signoff sim signoff/tripler.toml tripler --corner tt,ff_hot,ss_cold -j 3`, and the same on benches/crossings.toml at ff_wcs).
