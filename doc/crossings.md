@@ -10,28 +10,28 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 30.586 | dB | ss_cold | 30.586 | 30.586 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -4.3802 | dB | ss_cold | -4.3802 | -4.3802 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 30.611 | dB | ss_cold | 30.611 | 30.611 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 30.611 | dB | ss_cold | 30.611 | 30.611 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 40.237 | dB | ss_cold | 40.237 | 40.237 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -4.3959 | dB | ss_cold | -4.3959 | -4.3959 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 33.772 | ns | ss_cold temp=-40 | 32.207 | 33.772 | met on the schematic |
-| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.2178 | mW | ss_cold | 8.2178 | 8.2178 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 30.586 | dB | ss_cold | 30.586 | 30.586 | missed on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 30.863 | dB | ss_cold | 30.863 | 30.863 | measured on the schematic (stretch) |
+| Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.2172 | mW | ss_cold | 8.2172 | 8.2172 | met on the schematic held at tt only |
+| HRR1 after trim, typical, extracted core | at least 35 | 40.237 | dB | ss_cold | 40.237 | 40.237 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 30.611 | dB | ss_cold | 30.611 | 30.611 | measured on the schematic (stretch) |
 | Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.044698 | LSB | ss_cold | 0.044698 | 0.044698 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.01 | mV | ss_cold temp=85 vdd=1.08 | 285.01 | 368.68 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 58.245 | mV | ss_cold temp=-40 vdd=1.08 | 58.245 | 84.745 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.1709 | % | ss_cold temp=-40 vdd=1.08 | 0.16001 | 0.1709 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 31.686 | mV | ss_cold temp=-40 vdd=1.08 | 31.686 | 32.136 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.935 | mV | ss_cold temp=85 vdd=1.08 | 12.935 | 61.394 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.741 | mV | ss_cold temp=85 vdd=1.08 | 32.741 | 98.893 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.04 | mV | ss_cold temp=85 vdd=1.08 | 285.04 | 369.94 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 57.867 | mV | ss_cold temp=-40 vdd=1.08 | 57.867 | 84.72 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.22068 | % | ss_cold temp=-40 vdd=1.08 | 0.16003 | 0.22068 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.137 | mV | ss_cold temp=85 vdd=1.08 | 32.137 | 32.506 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.936 | mV | ss_cold temp=85 vdd=1.08 | 12.936 | 61.13 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.741 | mV | ss_cold temp=85 vdd=1.08 | 32.741 | 98.765 | met on the schematic |
 | Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.445 | dB | ss_cold temp=85 | -6.445 | -6.445 | met on the schematic |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.138 | dB | ss_cold temp=85 | 37.138 | 37.138 | met on the schematic |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.154 | dB | ss_cold temp=85 | 37.154 | 37.154 | met on the schematic |
 
-- tripler (ss_cold): hrr1_db 30.5859, gain_db -4.38018, power_mw 8.21778, feedthrough_i_lsb 30.3175, codes_clamped 0
-- tripler (ss_cold_temp_85): hrr1_db 37.1381, gain_db -6.44504, power_mw 8.80093, feedthrough_i_lsb 31.8324, codes_clamped 0
-- review (ss_cold_temp_-40_vdd_1.08): margin_doubler_mv 58.2454, margin_switch_mv 253.467, margin_tuner_pair_mv 368.675, margin_tuner_tail_mv -26.4879, margin_tuner_cascode_mv -29.1423, margin_common_gate_mv 171.377, margin_output_pair_mv 135.804, margin_fold_mv 31.6862, margin_gain_tail_mv 61.3937, margin_output_tail_mv 98.8934, off_leg_share_pct 0.170896, common_gate_min_ma 0.303558
-- review (ss_cold_temp_85_vdd_1.08): margin_doubler_mv 84.745, margin_switch_mv 138.191, margin_tuner_pair_mv 285.013, margin_tuner_tail_mv -50.7573, margin_tuner_cascode_mv -18.8036, margin_common_gate_mv 154.619, margin_output_pair_mv 155.457, margin_fold_mv 32.1365, margin_gain_tail_mv 12.935, margin_output_tail_mv 32.7409, off_leg_share_pct 0.160006, common_gate_min_ma 0.362393
+- tripler (ss_cold): hrr1_db 40.2375, gain_db -4.39594, power_mw 8.21716, feedthrough_i_lsb 30.3175, codes_clamped 0
+- tripler (ss_cold_temp_85): hrr1_db 37.1545, gain_db -6.44501, power_mw 8.80094, feedthrough_i_lsb 31.8324, codes_clamped 0
+- review (ss_cold_temp_-40_vdd_1.08): margin_doubler_mv 57.867, margin_switch_mv 253.219, margin_tuner_pair_mv 369.941, margin_tuner_tail_mv -26.3291, margin_tuner_cascode_mv -29.7676, margin_common_gate_mv 171.66, margin_output_pair_mv 143.179, margin_fold_mv 32.5056, margin_gain_tail_mv 61.1301, margin_output_tail_mv 98.7652, off_leg_share_pct 0.220678, common_gate_min_ma 0.298629
+- review (ss_cold_temp_85_vdd_1.08): margin_doubler_mv 84.7203, margin_switch_mv 138.217, margin_tuner_pair_mv 285.04, margin_tuner_tail_mv -50.7716, margin_tuner_cascode_mv -18.8119, margin_common_gate_mv 154.616, margin_output_pair_mv 155.477, margin_fold_mv 32.137, margin_gain_tail_mv 12.9361, margin_output_tail_mv 32.7411, off_leg_share_pct 0.160029, common_gate_min_ma 0.362394
 - startup (ss_cold_temp_-40): t_start_ns 33.7719
 - startup (ss_cold_temp_85): t_start_ns 32.2069
 
@@ -41,26 +41,26 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.281 | dB | ss_cold temp=85.0 | 26.281 | 26.281 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 26.281 | dB | ss_cold temp=85.0 | 26.281 | 26.281 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 37.154 | dB | ss_cold temp=85.0 | 37.154 | 37.154 | met on the schematic |
 | Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -6.445 | dB | ss_cold temp=85.0 | -6.445 | -6.445 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 32.207 | ns | ss_cold temp=85.0 | 32.207 | 32.207 | met on the schematic |
 | Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 8.8009 | mW | ss_cold temp=85.0 | 8.8009 | 8.8009 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 26.277 | dB | ss_cold temp=85.0 | 26.277 | 26.277 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.069356 | LSB | ss_cold temp=85.0 | 0.069356 | 0.069356 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.01 | mV | ss_cold temp=85.0 vdd=1.08 | 285.01 | 285.01 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 84.745 | mV | ss_cold temp=85.0 vdd=1.08 | 84.745 | 84.745 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16001 | % | ss_cold temp=85.0 vdd=1.08 | 0.16001 | 0.16001 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.136 | mV | ss_cold temp=85.0 vdd=1.08 | 32.136 | 32.136 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.935 | mV | ss_cold temp=85.0 vdd=1.08 | 12.935 | 12.935 | met on the schematic |
+| HRR1 after trim, typical, extracted core | at least 35 | 37.154 | dB | ss_cold temp=85.0 | 37.154 | 37.154 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 26.281 | dB | ss_cold temp=85.0 | 26.281 | 26.281 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.041651 | LSB | ss_cold temp=85.0 | 0.041651 | 0.041651 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 285.04 | mV | ss_cold temp=85.0 vdd=1.08 | 285.04 | 285.04 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 84.72 | mV | ss_cold temp=85.0 vdd=1.08 | 84.72 | 84.72 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16003 | % | ss_cold temp=85.0 vdd=1.08 | 0.16003 | 0.16003 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.137 | mV | ss_cold temp=85.0 vdd=1.08 | 32.137 | 32.137 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 12.936 | mV | ss_cold temp=85.0 vdd=1.08 | 12.936 | 12.936 | met on the schematic |
 | Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 32.741 | mV | ss_cold temp=85.0 vdd=1.08 | 32.741 | 32.741 | met on the schematic |
 | Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -6.445 | dB | ss_cold temp=85.0 | -6.445 | -6.445 | met on the schematic |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.138 | dB | ss_cold temp=85.0 | 37.138 | 37.138 | met on the schematic |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 37.154 | dB | ss_cold temp=85.0 | 37.154 | 37.154 | met on the schematic |
 
-- tripler (ss_cold_temp_85.0): hrr1_db 37.1381, gain_db -6.44504, power_mw 8.80093, feedthrough_i_lsb 31.8324, codes_clamped 0
-- review (ss_cold_temp_85.0_vdd_1.08): margin_doubler_mv 84.745, margin_switch_mv 138.191, margin_tuner_pair_mv 285.013, margin_tuner_tail_mv -50.7573, margin_tuner_cascode_mv -18.8036, margin_common_gate_mv 154.619, margin_output_pair_mv 155.457, margin_fold_mv 32.1365, margin_gain_tail_mv 12.935, margin_output_tail_mv 32.7409, off_leg_share_pct 0.160006, common_gate_min_ma 0.362393
+- tripler (ss_cold_temp_85.0): hrr1_db 37.1545, gain_db -6.44501, power_mw 8.80094, feedthrough_i_lsb 31.8324, codes_clamped 0
+- review (ss_cold_temp_85.0_vdd_1.08): margin_doubler_mv 84.7203, margin_switch_mv 138.217, margin_tuner_pair_mv 285.04, margin_tuner_tail_mv -50.7716, margin_tuner_cascode_mv -18.8119, margin_common_gate_mv 154.616, margin_output_pair_mv 155.477, margin_fold_mv 32.137, margin_gain_tail_mv 12.9361, margin_output_tail_mv 32.7411, off_leg_share_pct 0.160029, common_gate_min_ma 0.362394
 - startup (ss_cold_temp_85.0): t_start_ns 32.2069
 
 ## ff, 1.08 V, -40 C, bcs passives
@@ -69,26 +69,26 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.747 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.747 | 26.747 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 26.747 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.747 | 26.747 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -0.80857 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80857 | -0.80857 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 26.741 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.741 | 26.741 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 26.741 | dB | ff_hot temp=-40.0 vdd=1.08 | 26.741 | 26.741 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 34.222 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.222 | 34.222 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -0.80854 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80854 | -0.80854 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 31.923 | ns | ff_hot temp=-40.0 vdd=1.08 | 31.923 | 31.923 | met on the schematic |
 | Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 12.841 | mW | ff_hot temp=-40.0 vdd=1.08 | 12.841 | 12.841 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | missed on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 36.402 | dB | ff_hot temp=-40.0 vdd=1.08 | 36.402 | 36.402 | measured on the schematic (stretch) |
+| HRR1 after trim, typical, extracted core | at least 35 | 34.222 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.222 | 34.222 | missed on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 36.373 | dB | ff_hot temp=-40.0 vdd=1.08 | 36.373 | 36.373 | measured on the schematic (stretch) |
 | Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.033944 | LSB | ff_hot temp=-40.0 vdd=1.08 | 0.033944 | 0.033944 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 265.08 | mV | ff_hot temp=-40.0 vdd=1.08 | 265.08 | 265.08 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.712 | mV | ff_hot temp=-40.0 vdd=1.08 | 68.712 | 68.712 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19276 | % | ff_hot temp=-40.0 vdd=1.08 | 0.19276 | 0.19276 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.829 | mV | ff_hot temp=-40.0 vdd=1.08 | 64.829 | 64.829 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 49.745 | mV | ff_hot temp=-40.0 vdd=1.08 | 49.745 | 49.745 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 101.64 | mV | ff_hot temp=-40.0 vdd=1.08 | 101.64 | 101.64 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -0.80857 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80857 | -0.80857 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 34.281 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.281 | 34.281 | met on the schematic held at ss_cold only |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 265.1 | mV | ff_hot temp=-40.0 vdd=1.08 | 265.1 | 265.1 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.721 | mV | ff_hot temp=-40.0 vdd=1.08 | 68.721 | 68.721 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19289 | % | ff_hot temp=-40.0 vdd=1.08 | 0.19289 | 0.19289 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.838 | mV | ff_hot temp=-40.0 vdd=1.08 | 64.838 | 64.838 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 49.775 | mV | ff_hot temp=-40.0 vdd=1.08 | 49.775 | 49.775 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 101.68 | mV | ff_hot temp=-40.0 vdd=1.08 | 101.68 | 101.68 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -0.80854 | dB | ff_hot temp=-40.0 vdd=1.08 | -0.80854 | -0.80854 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 34.222 | dB | ff_hot temp=-40.0 vdd=1.08 | 34.222 | 34.222 | met on the schematic held at ss_cold only |
 
-- tripler (ff_hot_temp_-40.0_vdd_1.08): hrr1_db 34.2814, gain_db -0.808571, power_mw 12.8411, feedthrough_i_lsb 29.4851, codes_clamped 0
-- review (ff_hot_temp_-40.0_vdd_1.08): margin_doubler_mv 68.7117, margin_switch_mv 167.716, margin_tuner_pair_mv 265.077, margin_tuner_tail_mv -25.1308, margin_tuner_cascode_mv -23.6147, margin_common_gate_mv 151.644, margin_output_pair_mv -114.31, margin_fold_mv 64.8286, margin_gain_tail_mv 49.7445, margin_output_tail_mv 101.635, off_leg_share_pct 0.192755, common_gate_min_ma 0.593832
+- tripler (ff_hot_temp_-40.0_vdd_1.08): hrr1_db 34.2222, gain_db -0.808541, power_mw 12.8411, feedthrough_i_lsb 29.4851, codes_clamped 0
+- review (ff_hot_temp_-40.0_vdd_1.08): margin_doubler_mv 68.7209, margin_switch_mv 167.722, margin_tuner_pair_mv 265.104, margin_tuner_tail_mv -25.135, margin_tuner_cascode_mv -23.6202, margin_common_gate_mv 151.629, margin_output_pair_mv -114.117, margin_fold_mv 64.8375, margin_gain_tail_mv 49.7752, margin_output_tail_mv 101.676, off_leg_share_pct 0.192894, common_gate_min_ma 0.593847
 - startup (ff_hot_temp_-40.0_vdd_1.08): t_start_ns 31.9232
 
 ## ff, 1.08 V, 85 C, bcs passives
@@ -97,28 +97,28 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 39.724 | dB | ff_hot vdd=1.08 | 39.724 | 39.724 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -2.4535 | dB | ff_hot vdd=1.08 | -2.4535 | -2.4535 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.048 | dB | ff_hot vdd=1.08 | 33.048 | 33.048 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 33.048 | dB | ff_hot vdd=1.08 | 33.048 | 33.048 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 39.614 | dB | ff_hot vdd=1.08 | 39.614 | 39.614 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -2.452 | dB | ff_hot vdd=1.08 | -2.452 | -2.452 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 31.923 | ns | ff_hot temp=-40 vdd=1.08 | 30.56 | 31.923 | met on the schematic |
 | Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 13.43 | mW | ff_hot vdd=1.08 | 13.43 | 13.43 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 39.724 | dB | ff_hot vdd=1.08 | 39.724 | 39.724 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 33.146 | dB | ff_hot vdd=1.08 | 33.146 | 33.146 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.076311 | LSB | ff_hot vdd=1.08 | 0.076311 | 0.076311 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 177.09 | mV | ff_hot temp=85 vdd=1.08 | 177.09 | 265.08 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.712 | mV | ff_hot temp=-40 vdd=1.08 | 68.712 | 90.331 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19276 | % | ff_hot temp=-40 vdd=1.08 | 0.14217 | 0.19276 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.829 | mV | ff_hot temp=-40 vdd=1.08 | 64.829 | 68.985 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 7.4772 | mV | ff_hot temp=85 vdd=1.08 | 7.4772 | 49.745 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 30.779 | mV | ff_hot temp=85 vdd=1.08 | 30.779 | 101.64 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -2.4535 | dB | ff_hot temp=85 vdd=1.08 | -2.4535 | -2.4535 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 39.724 | dB | ff_hot temp=85 vdd=1.08 | 39.724 | 39.724 | met on the schematic held at ss_cold only |
+| HRR1 after trim, typical, extracted core | at least 35 | 39.614 | dB | ff_hot vdd=1.08 | 39.614 | 39.614 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 33.048 | dB | ff_hot vdd=1.08 | 33.048 | 33.048 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.047267 | LSB | ff_hot vdd=1.08 | 0.047267 | 0.047267 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 177.11 | mV | ff_hot temp=85 vdd=1.08 | 177.11 | 265.1 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 68.721 | mV | ff_hot temp=-40 vdd=1.08 | 68.721 | 90.217 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.19289 | % | ff_hot temp=-40 vdd=1.08 | 0.14179 | 0.19289 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 64.838 | mV | ff_hot temp=-40 vdd=1.08 | 64.838 | 68.984 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 7.4745 | mV | ff_hot temp=85 vdd=1.08 | 7.4745 | 49.775 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 30.767 | mV | ff_hot temp=85 vdd=1.08 | 30.767 | 101.68 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -2.452 | dB | ff_hot temp=85 vdd=1.08 | -2.452 | -2.452 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 39.614 | dB | ff_hot temp=85 vdd=1.08 | 39.614 | 39.614 | met on the schematic held at ss_cold only |
 
-- tripler (ff_hot_temp_85_vdd_1.08): hrr1_db 39.7244, gain_db -2.45354, power_mw 13.4296, feedthrough_i_lsb 30.4497, codes_clamped 0
-- tripler (ff_hot_vdd_1.08): hrr1_db 39.7244, gain_db -2.45354, power_mw 13.4296, feedthrough_i_lsb 30.4497, codes_clamped 0
-- review (ff_hot_temp_-40_vdd_1.08): margin_doubler_mv 68.7117, margin_switch_mv 167.716, margin_tuner_pair_mv 265.077, margin_tuner_tail_mv -25.1308, margin_tuner_cascode_mv -23.6147, margin_common_gate_mv 151.644, margin_output_pair_mv -114.31, margin_fold_mv 64.8286, margin_gain_tail_mv 49.7445, margin_output_tail_mv 101.635, off_leg_share_pct 0.192755, common_gate_min_ma 0.593832
-- review (ff_hot_temp_85_vdd_1.08): margin_doubler_mv 90.3308, margin_switch_mv 51.3354, margin_tuner_pair_mv 177.093, margin_tuner_tail_mv -51.0526, margin_tuner_cascode_mv -18.0539, margin_common_gate_mv 136.304, margin_output_pair_mv -63.657, margin_fold_mv 68.9851, margin_gain_tail_mv 7.47724, margin_output_tail_mv 30.7785, off_leg_share_pct 0.142165, common_gate_min_ma 0.662746
+- tripler (ff_hot_temp_85_vdd_1.08): hrr1_db 39.6141, gain_db -2.45198, power_mw 13.4295, feedthrough_i_lsb 30.4497, codes_clamped 0
+- tripler (ff_hot_vdd_1.08): hrr1_db 39.6141, gain_db -2.45198, power_mw 13.4295, feedthrough_i_lsb 30.4497, codes_clamped 0
+- review (ff_hot_temp_-40_vdd_1.08): margin_doubler_mv 68.7209, margin_switch_mv 167.722, margin_tuner_pair_mv 265.104, margin_tuner_tail_mv -25.135, margin_tuner_cascode_mv -23.6202, margin_common_gate_mv 151.629, margin_output_pair_mv -114.117, margin_fold_mv 64.8375, margin_gain_tail_mv 49.7752, margin_output_tail_mv 101.676, off_leg_share_pct 0.192894, common_gate_min_ma 0.593847
+- review (ff_hot_temp_85_vdd_1.08): margin_doubler_mv 90.2172, margin_switch_mv 51.3536, margin_tuner_pair_mv 177.11, margin_tuner_tail_mv -51.0369, margin_tuner_cascode_mv -18.0723, margin_common_gate_mv 136.302, margin_output_pair_mv -63.7646, margin_fold_mv 68.9843, margin_gain_tail_mv 7.47447, margin_output_tail_mv 30.7666, off_leg_share_pct 0.14179, common_gate_min_ma 0.662723
 - startup (ff_hot_temp_-40_vdd_1.08): t_start_ns 31.9232
 - startup (ff_hot_temp_85_vdd_1.08): t_start_ns 30.56
 
@@ -128,28 +128,28 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.257 | dB | ss_bcs | 33.257 | 33.257 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 33.257 | dB | ss_bcs | 33.257 | 33.257 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 39.982 | dB | ss_bcs | 39.982 | 39.982 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 33.259 | dB | ss_bcs | 33.259 | 33.259 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 33.259 | dB | ss_bcs | 33.259 | 33.259 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 40.055 | dB | ss_bcs | 40.055 | 40.055 | met on the schematic |
 | Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | -3.7065 | dB | ss_bcs | -3.7065 | -3.7065 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 35.523 | ns | ss_bcs temp=85 | 33.849 | 35.523 | met on the schematic |
 | Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 10.772 | mW | ss_bcs | 10.772 | 10.772 | met on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 39.982 | dB | ss_bcs | 39.982 | 39.982 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 33.767 | dB | ss_bcs | 33.767 | 33.767 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.040437 | LSB | ss_bcs | 0.040437 | 0.040437 | met on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 301.46 | mV | ss_bcs temp=85 vdd=1.08 | 301.46 | 385.32 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 17.247 | mV | ss_bcs temp=-40 vdd=1.08 | 17.247 | 41.537 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16341 | % | ss_bcs temp=-40 vdd=1.08 | 0.13209 | 0.16341 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 45.008 | mV | ss_bcs temp=85 vdd=1.08 | 45.008 | 50.337 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 4.9136 | mV | ss_bcs temp=85 vdd=1.08 | 4.9136 | 50.895 | met on the schematic |
-| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 19.366 | mV | ss_bcs temp=85 vdd=1.08 | 19.366 | 85.076 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -7.2009 | dB | ss_bcs temp=85 | -7.2009 | -7.2009 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 38.817 | dB | ss_bcs temp=85 | 38.817 | 38.817 | met on the schematic held at ss_cold only |
+| HRR1 after trim, typical, extracted core | at least 35 | 40.055 | dB | ss_bcs | 40.055 | 40.055 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 33.771 | dB | ss_bcs | 33.771 | 33.771 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.026865 | LSB | ss_bcs | 0.026865 | 0.026865 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 301.47 | mV | ss_bcs temp=85 vdd=1.08 | 301.47 | 385.31 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 17.206 | mV | ss_bcs temp=-40 vdd=1.08 | 17.206 | 41.522 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.16344 | % | ss_bcs temp=-40 vdd=1.08 | 0.13211 | 0.16344 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 45.007 | mV | ss_bcs temp=85 vdd=1.08 | 45.007 | 50.334 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 4.9138 | mV | ss_bcs temp=85 vdd=1.08 | 4.9138 | 50.89 | met on the schematic |
+| Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 19.366 | mV | ss_bcs temp=85 vdd=1.08 | 19.366 | 85.078 | met on the schematic |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | -7.2008 | dB | ss_bcs temp=85 | -7.2008 | -7.2008 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 38.816 | dB | ss_bcs temp=85 | 38.816 | 38.816 | met on the schematic held at ss_cold only |
 
-- tripler (ss_bcs): hrr1_db 39.9817, gain_db -3.70652, power_mw 10.7722, feedthrough_i_lsb 30.3257, codes_clamped 0
-- tripler (ss_bcs_temp_85): hrr1_db 38.8171, gain_db -7.20086, power_mw 11.3362, feedthrough_i_lsb 31.9492, codes_clamped 0
-- review (ss_bcs_temp_-40_vdd_1.08): margin_doubler_mv 17.2466, margin_switch_mv 271.163, margin_tuner_pair_mv 385.316, margin_tuner_tail_mv -32.7534, margin_tuner_cascode_mv -71.3018, margin_common_gate_mv 85.9862, margin_output_pair_mv 139.948, margin_fold_mv 50.3372, margin_gain_tail_mv 50.895, margin_output_tail_mv 85.0755, off_leg_share_pct 0.163409, common_gate_min_ma 0.581771
-- review (ss_bcs_temp_85_vdd_1.08): margin_doubler_mv 41.5367, margin_switch_mv 158.435, margin_tuner_pair_mv 301.462, margin_tuner_tail_mv -56.6817, margin_tuner_cascode_mv -66.7989, margin_common_gate_mv 78.7507, margin_output_pair_mv 194.261, margin_fold_mv 45.0075, margin_gain_tail_mv 4.91365, margin_output_tail_mv 19.3657, off_leg_share_pct 0.132089, common_gate_min_ma 0.620509
+- tripler (ss_bcs): hrr1_db 40.0553, gain_db -3.70648, power_mw 10.7722, feedthrough_i_lsb 30.3257, codes_clamped 0
+- tripler (ss_bcs_temp_85): hrr1_db 38.8162, gain_db -7.20076, power_mw 11.3364, feedthrough_i_lsb 31.9492, codes_clamped 0
+- review (ss_bcs_temp_-40_vdd_1.08): margin_doubler_mv 17.2064, margin_switch_mv 271.165, margin_tuner_pair_mv 385.313, margin_tuner_tail_mv -32.7591, margin_tuner_cascode_mv -71.3026, margin_common_gate_mv 85.9775, margin_output_pair_mv 139.803, margin_fold_mv 50.3345, margin_gain_tail_mv 50.8903, margin_output_tail_mv 85.0778, off_leg_share_pct 0.163437, common_gate_min_ma 0.581657
+- review (ss_bcs_temp_85_vdd_1.08): margin_doubler_mv 41.5218, margin_switch_mv 158.447, margin_tuner_pair_mv 301.472, margin_tuner_tail_mv -56.6916, margin_tuner_cascode_mv -66.7993, margin_common_gate_mv 78.7496, margin_output_pair_mv 194.265, margin_fold_mv 45.0074, margin_gain_tail_mv 4.91382, margin_output_tail_mv 19.3664, off_leg_share_pct 0.132109, common_gate_min_ma 0.620513
 - startup (ss_bcs_temp_-40): t_start_ns 33.8489
 - startup (ss_bcs_temp_85): t_start_ns 35.5225
 
@@ -159,27 +159,27 @@ Each crossing runs once outside CI. A row missed here is mended or kept as a row
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 21.25 | dB | ff_wcs | 21.25 | 21.25 | met on the schematic held at tt only |
-| Third harmonic is the strongest output tone after trim | at least 0 | 21.25 | dB | ff_wcs | 21.25 | 21.25 | met on the schematic |
-| HRR1, code trimmed at the corner, extracted core | at least 25 | 40.792 | dB | ff_wcs | 40.792 | 40.792 | met on the schematic |
-| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | 1.2937 | dB | ff_wcs | 1.2937 | 1.2937 | met on the schematic |
+| Third harmonic is the strongest output tone after trim, typical corner | at least 0 | 21.249 | dB | ff_wcs | 21.249 | 21.249 | met on the schematic held at tt only |
+| Third harmonic is the strongest output tone after trim | at least 0 | 21.249 | dB | ff_wcs | 21.249 | 21.249 | met on the schematic |
+| HRR1, code trimmed at the corner, extracted core | at least 25 | 40.814 | dB | ff_wcs | 40.814 | 40.814 | met on the schematic |
+| Conversion voltage gain, 3fo out over fo in, on transistors | at least -8 | 1.2938 | dB | ff_wcs | 1.2938 | 1.2938 | met on the schematic |
 | Bias start-up after a supply ramp, on transistors, at both temperature ends | at most 200 | 32.849 | ns | ff_wcs temp=85 | 30.854 | 32.849 | met on the schematic |
 | Power of the whole tripler with output stages and bias, on transistors, typical | at most 14 | 16.283 | mW | ff_wcs | 16.283 | 16.283 | missed on the schematic held at tt only |
-| HRR1 after trim, typical, extracted core | at least 35 | 40.792 | dB | ff_wcs | 40.792 | 40.792 | met on the schematic (stretch) held at tt only |
-| HRR2, printed | no limit | 35.195 | dB | ff_wcs | 35.195 | 35.195 | measured on the schematic (stretch) |
-| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.11345 | LSB | ff_wcs | 0.11345 | 0.11345 | missed on the schematic |
-| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 161.74 | mV | ff_wcs temp=85 vdd=1.08 | 161.74 | 249.71 | met on the schematic |
-| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 113.52 | mV | ff_wcs temp=-40 vdd=1.08 | 113.52 | 146.25 | met on the schematic |
-| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.20265 | % | ff_wcs temp=-40 vdd=1.08 | 0.15684 | 0.20265 | met on the schematic (stretch) |
-| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 41.948 | mV | ff_wcs temp=85 vdd=1.08 | 41.948 | 43.14 | met on the schematic |
+| HRR1 after trim, typical, extracted core | at least 35 | 40.814 | dB | ff_wcs | 40.814 | 40.814 | met on the schematic (stretch) held at tt only |
+| HRR2, printed | no limit | 35.228 | dB | ff_wcs | 35.228 | 35.228 | measured on the schematic (stretch) |
+| Change of the summing nodes' fundamental between the two halves of any FFT window of the trim and the band, in main-axis LSB | at most 0.1 | 0.066393 | LSB | ff_wcs | 0.066393 | 0.066393 | met on the schematic |
+| Worst Vds - Vdsat of the tuner's conducting pairs over the LO cycle at 1.08 V, trimmed code | at least 50 | 161.76 | mV | ff_wcs temp=85 vdd=1.08 | 161.76 | 249.72 | met on the schematic |
+| Worst Vds - Vdsat of the doubler pair over the LO cycle at 1.08 V, trimmed code | at least 0 | 113.51 | mV | ff_wcs temp=-40 vdd=1.08 | 113.51 | 146.23 | met on the schematic |
+| Largest peak current per finger in an unselected tuner leg's tail, in percent of a selected tail's, at 1.08 V, trimmed code | at most 1 | 0.2028 | % | ff_wcs temp=-40 vdd=1.08 | 0.15647 | 0.2028 | met on the schematic (stretch) |
+| Worst Vds - Vdsat of the buffer's fold sources over the LO cycle at 1.08 V, trimmed code | at least 0 | 41.932 | mV | ff_wcs temp=85 vdd=1.08 | 41.932 | 43.14 | met on the schematic |
 | Worst Vds - Vdsat of the output stage's gain-stage tails over the LO cycle at 1.08 V, trimmed code | at least 0 | 15.179 | mV | ff_wcs temp=85 vdd=1.08 | 15.179 | 60.521 | met on the schematic |
 | Worst Vds - Vdsat of the output stage's output tail over the LO cycle at 1.08 V, trimmed code | at least 0 | 45.194 | mV | ff_wcs temp=85 vdd=1.08 | 45.194 | 112.75 | met on the schematic |
-| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | 1.2937 | dB | ff_wcs temp=85 | 1.2937 | 1.2937 | met on the schematic held at ss_cold only |
-| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 40.792 | dB | ff_wcs temp=85 | 40.792 | 40.792 | met on the schematic held at ss_cold only |
+| Conversion gain at ss, 85 C, 1.08 V, wcs passives | at least -8 | 1.2938 | dB | ff_wcs temp=85 | 1.2938 | 1.2938 | met on the schematic held at ss_cold only |
+| HRR1 after trim at ss, 85 C, 1.08 V, wcs passives | at least 25 | 40.814 | dB | ff_wcs temp=85 | 40.814 | 40.814 | met on the schematic held at ss_cold only |
 
-- tripler (ff_wcs): hrr1_db 40.7916, gain_db 1.29372, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
-- tripler (ff_wcs_temp_85): hrr1_db 40.7916, gain_db 1.29372, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
-- review (ff_wcs_temp_-40_vdd_1.08): margin_doubler_mv 113.522, margin_switch_mv 150.58, margin_tuner_pair_mv 249.709, margin_tuner_tail_mv -21.9809, margin_tuner_cascode_mv 24.6428, margin_common_gate_mv 242.179, margin_output_pair_mv -95.8294, margin_fold_mv 43.1403, margin_gain_tail_mv 60.5213, margin_output_tail_mv 112.752, off_leg_share_pct 0.202652, common_gate_min_ma 0.298413
-- review (ff_wcs_temp_85_vdd_1.08): margin_doubler_mv 146.248, margin_switch_mv 32.7407, margin_tuner_pair_mv 161.737, margin_tuner_tail_mv -46.7843, margin_tuner_cascode_mv 38.2255, margin_common_gate_mv 230.599, margin_output_pair_mv -108.685, margin_fold_mv 41.9478, margin_gain_tail_mv 15.1793, margin_output_tail_mv 45.1941, off_leg_share_pct 0.15684, common_gate_min_ma 0.373231
+- tripler (ff_wcs): hrr1_db 40.8138, gain_db 1.29377, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
+- tripler (ff_wcs_temp_85): hrr1_db 40.8138, gain_db 1.29377, power_mw 16.2829, feedthrough_i_lsb 29.0027, codes_clamped 0
+- review (ff_wcs_temp_-40_vdd_1.08): margin_doubler_mv 113.509, margin_switch_mv 150.593, margin_tuner_pair_mv 249.722, margin_tuner_tail_mv -21.9839, margin_tuner_cascode_mv 24.6324, margin_common_gate_mv 242.18, margin_output_pair_mv -95.8213, margin_fold_mv 43.1404, margin_gain_tail_mv 60.5208, margin_output_tail_mv 112.752, off_leg_share_pct 0.202799, common_gate_min_ma 0.298416
+- review (ff_wcs_temp_85_vdd_1.08): margin_doubler_mv 146.234, margin_switch_mv 32.7701, margin_tuner_pair_mv 161.763, margin_tuner_tail_mv -46.7687, margin_tuner_cascode_mv 38.169, margin_common_gate_mv 230.588, margin_output_pair_mv -108.614, margin_fold_mv 41.9321, margin_gain_tail_mv 15.1794, margin_output_tail_mv 45.1944, off_leg_share_pct 0.156474, common_gate_min_ma 0.373231
 - startup (ff_wcs_temp_-40): t_start_ns 30.8544
 - startup (ff_wcs_temp_85): t_start_ns 32.849
