@@ -1,6 +1,10 @@
+import fcntl
+import hashlib
 import math
+import pickle
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +16,8 @@ BAND = [800e6, 813.5e6, 827e6]
 REFINEMENTS = 2
 SPLIT_STEP = 4  # main-axis LSB between the two runs that split the held fundamental
 PATHS = ("i", "q")
+TRIMS = deck.ROOT / "build" / "trims"  # trims made once for the held points of a process
+KEPT = ("codes", "clamped", "solved", "raw", "basis", "drift", "transients", "seconds")
 FIGURES = ("hrr1_db", "hrr2_db", "gain_db", "phase_err_deg", "h3_over_others_db")
 
 
@@ -180,11 +186,41 @@ def split(measurement, codes, result):
     return parts
 
 
+def shared_trim(corner):
+    """The trim at this corner, made once for all the runs that ask for the same one.
+
+    The four held points of a process trim at the same 27 C and 1.2 V with the same netlist, so
+    the first of them to take the lock trims and keeps the result, and the others read it. The
+    key is a hash of all that the trim reads: the model cards at the trim point (not the header's
+    title, which names the held point), the netlist and the trim's own code. A trim that fails
+    keeps nothing, and the next run tries it again."""
+    cards = "\n".join(line for line in corner.header.splitlines() if not line.startswith("*"))
+    key = hashlib.sha256()
+    for text in (cards, corner.netlist.read_text(),
+                 *(Path(deck.__file__).with_name(name).read_text() for name in ("bench.py", "deck.py", "solve.py", "figures.py", "spectrum.py"))):
+        key.update(text.encode())
+        key.update(b"\0")
+    TRIMS.mkdir(parents=True, exist_ok=True)
+    kept = TRIMS / f"{key.hexdigest()}.pickle"
+    with open(TRIMS / f"{key.hexdigest()}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        trim = Trim(corner)
+        if kept.exists():
+            trim.__dict__.update(pickle.loads(kept.read_bytes()))
+            return trim, True
+        trim.run()
+        written = kept.with_suffix(".part")
+        written.write_bytes(pickle.dumps({name: getattr(trim, name) for name in KEPT}))
+        written.rename(kept)
+        return trim, False
+
+
 def held(corner):
     """Trim at 27 C and 1.2 V with this process and passives, then measure across the band at this supply and temperature."""
-    trim = Trim(corner.at(1.2, 27))
-    codes, _ = trim.run()
+    trim, reused = shared_trim(corner.at(1.2, 27))
+    codes = dict(trim.codes)
     trim.report()
+    say("trim_reused", int(reused))
 
     # Feedthrough drift against the trim point
     measurement = Trim(corner)
@@ -209,7 +245,7 @@ def held(corner):
         say(f"hrr1_carried_{path}_db", figures.db(third / abs(carried)) if abs(carried) else math.inf)
         say(f"hrr1_made_{path}_db", figures.db(third / abs(made)) if abs(made) else math.inf)
     say("settle_lsb", max(trim.settle_lsb(), measurement.settle_lsb()))
-    say("transients", trim.transients + measurement.transients)
+    say("transients", (0 if reused else trim.transients) + measurement.transients)
 
 
 def mismatch(corner):

@@ -45,11 +45,6 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
-# A corner whose model cards draw mismatch. Its runs keep the extraction's fingers apart, since
-# an instance with m draws once for all its copies.
-MISMATCH = re.compile(r"(?m)^\.lib\s.*_mismatch\s*$")
-
-
 class SimulationError(RuntimeError):
     """ngspice stopped, or left an error in its log."""
 
@@ -71,8 +66,7 @@ class Corner:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
         header, netlist, folder = (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
                                    Path(os.environ["SIGNOFF_DIR"]))
-        if not MISMATCH.search(header):
-            netlist = fingers.write(netlist, folder)
+        netlist = fingers.write(netlist, folder)
         return cls(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
     def at(self, vdd, temp):

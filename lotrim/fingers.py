@@ -1,4 +1,4 @@
-"""Magic's extraction of the drawn core with its fingers combined, for runs without mismatch.
+"""Magic's extraction of the drawn core with its fingers combined, which every run simulates.
 
 Magic extracts every finger of a multi-finger transistor as a device of its own, about 1400 in
 one core_path. Fingers that join the same four nets and have the same width, length, junction
@@ -8,9 +8,12 @@ whose junctions differ, stay apart. Wiring capacitors and every other line are k
 
 Without mismatch the combined netlist is the same circuit: on the extracted core at tt it gave
 the tripler bench's figures to every printed digit in a fifth of the time. With mismatch it is
-not: the kit's model draws once for an instance with m, so combined fingers would share their
-width, length and threshold draws where Magic's fingers draw apart. Mismatch samples therefore
-simulate the extraction as signoff gives it.
+the kit's own sampling of a device with m. Its mismatch model (the sg13_lv subcircuits with
+mismatch) draws once for the instance, with the threshold and mobility-factor spread scaled by
+1/sqrt(m W L), which is the spread of the mean of m fingers drawn apart, while the width and
+length draws keep the spread of one finger. A combined device therefore varies as much as its
+fingers drawn apart in threshold and mobility, and up to sqrt(m) times more in width and length,
+so a mismatch sample of the combined netlist is wider than one of Magic's fingers drawn apart.
 """
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -83,7 +86,7 @@ def combine(lines):
 
 
 def write(netlist, folder):
-    """The combined copy of netlist in folder, for runs in which no model draws at random."""
+    """The combined copy of netlist in folder, which every run simulates."""
     lines, fingers, devices = combine(netlist.read_text().splitlines())
     target = folder / "cells.fingers.spice"
     header = (f"* Written by lotrim.fingers from {netlist.name}: {fingers} transistor fingers "

@@ -8,11 +8,24 @@ UNIT = {"i": (1e-3, 1e-3j), "q": (1e-3j, -1e-3)}
 
 
 class Corner:
-    """Stands in for a signoff corner; the benches only read its supply and move its point."""
+    """Stands in for a signoff corner; the benches read its supply, model cards and netlist, and move its point."""
     vdd = 1.2
+    header = "* tt temp=85 vdd=1.08\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+
+    def __init__(self, folder):
+        self.netlist = folder / "cells.fingers.spice"
+        if not self.netlist.exists():
+            self.netlist.write_text("* extracted core\n")
 
     def at(self, vdd, temp):
         return self
+
+
+@pytest.fixture(autouse=True)
+def trims(monkeypatch, tmp_path):
+    """Every test keeps its shared trims apart from the project's."""
+    monkeypatch.setattr(bench, "TRIMS", tmp_path / "trims")
+    return tmp_path / "trims"
 
 
 def linear_tripler(self, run):
@@ -35,9 +48,9 @@ def linear_tripler(self, run):
 
 
 @pytest.mark.parametrize("name", sorted(bench.BENCHES))
-def test_every_bench_prints_its_figures(monkeypatch, capsys, name):
+def test_every_bench_prints_its_figures(monkeypatch, capsys, tmp_path, name):
     monkeypatch.setattr(bench.Trim, "simulate", linear_tripler)
-    bench.BENCHES[name](Corner())
+    bench.BENCHES[name](Corner(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_lsb"]) == 0.0
     assert float(printed["hrr1_db"]) > 25
@@ -79,9 +92,45 @@ def test_split_refuses_runs_that_do_not_tell_the_gains_apart():
         bench.solve.stage([[1e-3, 0]], [1])
 
 
-def test_held_prints_the_made_fundamental(monkeypatch, capsys):
+def test_held_prints_the_made_fundamental(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(bench.Trim, "simulate", linear_tripler)
-    bench.held(Corner())
+    bench.held(Corner(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for path in bench.PATHS:
         assert float(printed[f"hrr1_made_{path}_db"]) == pytest.approx(20 * np.log10(0.4 / 2e-3), abs=1e-3)
+
+
+def test_held_points_of_a_process_share_one_trim(monkeypatch, capsys, tmp_path, trims):
+    monkeypatch.setattr(bench.Trim, "simulate", linear_tripler)
+    bench.held(Corner(tmp_path))
+    first = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    bench.held(Corner(tmp_path))
+    second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (first["trim_reused"], second["trim_reused"]) == ("0", "1")
+    assert int(second["transients"]) < int(first["transients"])
+    assert {name: value for name, value in first.items() if name not in ("trim_reused", "transients")} == \
+        {name: value for name, value in second.items() if name not in ("trim_reused", "transients")}
+    assert len(list(trims.glob("*.pickle"))) == 1
+
+
+def test_another_netlist_or_point_trims_again(monkeypatch, tmp_path, trims):
+    monkeypatch.setattr(bench.Trim, "simulate", linear_tripler)
+    corner = Corner(tmp_path)
+    assert not bench.shared_trim(corner)[1]
+    assert bench.shared_trim(corner)[1]
+    corner.header = corner.header.replace("temp=85 vdd=1.08", "temp=-40 vdd=1.32")  # another held point's title
+    assert bench.shared_trim(corner)[1]
+    corner.netlist.write_text("* extracted core with a planted fault\n")
+    assert not bench.shared_trim(corner)[1]
+    corner.header = corner.header.replace("mos_tt", "mos_ss")
+    assert not bench.shared_trim(corner)[1]
+    assert len(list(trims.glob("*.pickle"))) == 3
+
+
+def test_a_failed_trim_keeps_nothing(monkeypatch, tmp_path, trims):
+    def failing(self, run):
+        raise deck.SimulationError("ngspice stopped")
+    monkeypatch.setattr(bench.Trim, "simulate", failing)
+    with pytest.raises(deck.SimulationError):
+        bench.shared_trim(Corner(tmp_path))
+    assert not list(trims.glob("*.pickle"))
