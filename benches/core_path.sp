@@ -32,12 +32,12 @@ Rloqp loqp_open loqp 25
 Rloqn loqn_open loqn 25
 
 .options method=gear reltol=1e-4
-.save v(s_p) v(s_n) v(xload.g3p) v(xload.g3n)
+.save v(s_p) v(s_n) v(g3p) v(g3n)
 
 .control
 let period = 1/827e6
 tran 20p 39n 0 20p
-linearize v(s_p) v(s_n) v(xload.g3p) v(xload.g3n)
+linearize v(s_p) v(s_n) v(g3p) v(g3n)
 let window = (time ge 24 * period) * (time lt 32 * period)
 let phase = 2 * pi * 3 * 827e6 * time
 let swing = v(s_p) - v(s_n)
@@ -45,7 +45,7 @@ let in_phase = 2 * mean(swing * cos(phase) * window) / mean(window)
 let quadrature = 2 * mean(swing * sin(phase) * window) / mean(window)
 let s_h3_mv = 1000 * sqrt(in_phase^2 + quadrature^2)
 echo "s_h3_mv = $&s_h3_mv"
-let drive = v(xload.g3p) - v(xload.g3n)
+let drive = v(g3p) - v(g3n)
 let in_phase = 2 * mean(drive * cos(phase) * window) / mean(window)
 let quadrature = 2 * mean(drive * sin(phase) * window) / mean(window)
 let g3_h3_mv = 1000 * sqrt(in_phase^2 + quadrature^2)

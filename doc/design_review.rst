@@ -391,7 +391,7 @@ Cases of the corner closure
    * - D11
      - The sign-off run takes 72 minutes, over the half hour aimed at: Magic extracts each finger as a device (1396 a path), and one held point ran 57 minutes.
      - moderate
-     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. Each run of a trim after its first resumes from the state that the previous one left. Two clean-clone runs with the model bench and its fault added took 38.3 and 31.9 minutes, still over the half hour: the per-finger mismatch samples are over half of its job time. Three attempts and their figures are in the failure notes.
+     - Runs without mismatch simulate a copy of the extraction with each device's identical parallel fingers written once with m, which gives the same figures to every printed digit; mismatch samples keep the fingers apart, since an instance with m draws once. The small configurations run beside the tripler's, which runs ten jobs at once. Each run of a trim after its first resumes from the state that the previous one left. Two clean-clone runs with the model bench and its fault added took 38.3 and 31.9 minutes, still over the half hour: the per-finger mismatch samples are over half of its job time. Three attempts and their figures are in the failure notes. Later the mismatch samples moved to the combined netlist too, which the kit samples more widely than fingers drawn apart (failure notes, Sign-off run over the hour).
      - ``tests/test_fingers.py``; ``hrr1_trim``, ``gain`` and ``power`` figures at tt against the clean-clone run before the change
    * - D12
      - At ss with bcs passives and 1.08 V, a crossing of the specification's ranges, the doubler left saturation at -40 C and the gain missed -8 dB at 85 C (schematic, before the tuner-reference and output-stage changes).
@@ -402,7 +402,7 @@ Cases of the corner closure
 Figures after the redesign
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run (build/signoff/tripler), with the settled bench, the output-referred refinement, the five-stage output stage and runs resumed from the saved state:
+Extracted core in both paths, with the bias and the output stage as schematics, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler). The circuit is the one of the second reading: the tuner's legs cascoded on a bias line, the two paths' output stages coupled in quadrature at G2 and G3, and the unselected legs' tail devices floated by switches on both ends. The trim's refinements null the summing node and the code of the run with the best worse path is kept, and a code step that deselects 16 unit cells or more settles two periods longer (failure notes, Settling at ff with wcs passives).
 
 .. list-table::
    :header-rows: 1
@@ -413,37 +413,47 @@ Extracted core in both paths, from ``signoff run signoff/tripler.toml`` in the c
      - ff_hot
      - ss, 85 C, 1.08 V
    * - feedthrough, path I and path Q (main-axis LSB)
-     - 30.9, 30.8
-     - 34.4, 34.3
-     - 29.2, 29.1
-     - 34.5, 34.3
+     - 29.6, 29.5
+     - 30.3, 30.2
+     - 29.5, 29.4
+     - 31.8, 31.7
    * - codes CII, CIQ, CQI, CQQ
-     - -33, 3, -4, -33
-     - -34, 1, -2, -34
-     - -31, 6, -6, -31
-     - -34, -1, 1, -34
+     - -28, -2, 2, -28
+     - -28, -1, 1, -28
+     - -29, -1, 1, -29
+     - -30, -1, 1, -30
    * - HRR1 after trim, worst of band (dB)
-     - 30.2
-     - 37.3
-     - 37.1
-     - 30.0
+     - 40.8
+     - 40.2
+     - 31.4
+     - 37.2
    * - gain, worst of band (dB)
-     - 0.3
-     - -3.5
-     - 1.7
-     - -6.1
+     - -0.10
+     - -4.40
+     - 1.89
+     - -6.45
    * - HRR2 (dB)
-     - 28.0
-     - 23.9
-     - 35.4
-     - 19.2
+     - 35.1
+     - 30.6
+     - 37.9
+     - 26.3
+   * - phase error (deg)
+     - 0.01
+     - 0.02
+     - 0.03
+     - 0.01
    * - power (mW)
-     - 13.45
-     - 8.27
-     - 20.8
-     - 8.85
+     - 13.39
+     - 8.22
+     - 20.71
+     - 8.80
+   * - settling (main-axis LSB)
+     - 0.041
+     - 0.045
+     - 0.052
+     - 0.042
 
-Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the trim point and at the held point (main-axis LSB, path I):
+Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the held point in brackets (main-axis LSB, path I); the trim's feedthrough at 27 C and 1.2 V is beside the process:
 
 .. list-table::
    :header-rows: 1
@@ -453,25 +463,53 @@ Held code, extracted core, HRR1 worst of band (dB), with the feedthrough at the 
      - 1.08 V, 85 C
      - 1.32 V, -40 C
      - 1.32 V, 85 C
-   * - tt (trim 30.9 LSB)
-     - 26.2 (32.8)
-     - 15.5 (32.8)
-     - 23.9 (29.6)
-     - 25.6 (29.8)
-   * - ss (trim 32.2 LSB)
-     - 20.8 (34.4)
-     - 13.1 (34.5)
-     - 25.5 (30.5)
-     - 25.7 (30.8)
-   * - ff (trim 30.1 LSB)
-     - 29.2 (31.6)
-     - 16.5 (31.7)
-     - 26.4 (28.9)
-     - 26.5 (29.2)
+   * - tt (trim 29.6 LSB)
+     - 40.4 (29.7)
+     - 31.0 (30.9)
+     - 35.8 (28.7)
+     - 35.9 (29.6)
+   * - ss (trim 30.1 LSB)
+     - 29.0 (30.3)
+     - 21.2 (31.8)
+     - 30.1 (29.0)
+     - 36.5 (30.1)
+   * - ff (trim 29.4 LSB)
+     - 33.7 (29.5)
+     - 35.2 (30.4)
+     - 27.9 (28.8)
+     - 31.3 (29.5)
 
-The ten mismatch samples at tt give 0.007 to 2.56 deg of phase error and 31.7 to 42.8 dB of HRR1 after trim. The added devices change every sample's random draws, so the samples are not the same as in the runs of the failure notes.
+Where the held fundamental comes from, at 813.5 MHz, path I: the output's 3fo over the fundamental that the summing node carries through the coupled output stages, and over the fundamental that the stages make themselves (dB, carried / made):
 
-Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV):
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 1.08 V, -40 C
+     - 1.08 V, 85 C
+     - 1.32 V, -40 C
+     - 1.32 V, 85 C
+   * - tt
+     - 42.3 / 36.3
+     - 32.2 / 45.7
+     - 49.3 / 35.5
+     - 51.5 / 38.9
+   * - ss
+     - 36.3 / 35.2
+     - 22.2 / 45.5
+     - 48.5 / 33.6
+     - 38.4 / 40.1
+   * - ff
+     - 46.9 / 35.8
+     - 40.6 / 43.0
+     - 48.8 / 28.1
+     - 46.6 / 31.3
+
+Every held point meets the 15 dB row, the worst 21.2 dB at ss, 85 C, 1.08 V, above the 18 dB aimed at. There the carried part sets it (22.2 dB against 45.5 dB made): the feedthrough, in main-axis LSB, grows from 30.1 at the trim point to 31.8 there, and the core's 3fo is lowest at that point (range-crossing record). The made part, which set the held row before the output stages were coupled (failure notes, hrr1_held, attempt 5), is 28 dB or more under 3fo at every point, the least at ff, 1.32 V, -40 C.
+
+The ten mismatch samples at tt give 0.012 to 1.23 deg of phase error (mean 0.28, standard deviation 0.35 deg, sample 7 the worst) and 37.0 to 43.2 dB of HRR1 after trim. They simulate the extraction with each device's identical fingers combined, as the runs without mismatch do; the kit's model then draws each combined device's width and length once, which makes the samples wider than with every finger drawn apart, where the same ten seeds gave 0.026 to 0.806 deg (failure notes, Sign-off run over the hour).
+
+Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code, each signal device group of path I and of path I's output stage (mV), with the largest peak current per finger in an unselected tuner leg's tail in percent of a selected tail's:
 
 .. list-table::
    :header-rows: 1
@@ -484,65 +522,113 @@ Worst Vds - Vdsat over the LO cycle at 1.08 V, extracted core, trimmed code (mV)
      - ff, -40 C
      - ff, 85 C
    * - doubler pair
-     - 61
-     - 88
-     - 57
-     - 84
-     - 66
+     - 63
      - 89
+     - 58
+     - 85
+     - 69
+     - 90
    * - switching pair
-     - 208
+     - 207
      - 89
      - 253
      - 138
-     - 169
-     - 52
+     - 168
+     - 51
    * - fold sources
-     - 50
-     - 53
-     - 34
-     - 34
-     - 66
-     - 70
+     - 49
+     - 52
+     - 33
+     - 32
+     - 65
+     - 69
    * - common-gate pair
      - 162
-     - 151
+     - 149
      - 172
-     - 156
-     - 147
-     - 137
+     - 155
+     - 152
+     - 136
    * - tuner pairs
-     - 311
-     - 224
-     - 364
-     - 280
-     - 259
-     - 174
-   * - tuner tails
-     - 68
-     - 69
-     - 60
-     - 62
-     - 78
-     - 75
-   * - gain-stage tails
-     - 10
-     - -28
-     - 26
-     - -20
-     - -8
-     - -38
-   * - output tail
-     - 53
-     - -18
-     - 59
-     - -13
-     - 46
+     - 317
+     - 228
+     - 370
+     - 285
+     - 265
+     - 177
+   * - tuner cascodes
+     - -30
+     - -21
+     - -30
+     - -19
      - -24
+     - -18
+   * - tuner tails
+     - -26
+     - -51
+     - -26
+     - -51
+     - -25
+     - -51
+   * - sink
+     - 392
+     - 296
+     - 441
+     - 349
+     - 345
+     - 254
+   * - gain-stage pairs
+     - 132
+     - 210
+     - 229
+     - 285
+     - 28
+     - 132
+   * - gain-stage tails
+     - 55
+     - 11
+     - 61
+     - 13
+     - 50
+     - 7
+   * - coupler pairs
+     - 338
+     - 290
+     - 394
+     - 345
+     - 282
+     - 241
+   * - output pair
+     - 15
+     - 53
+     - 143
+     - 155
+     - -114
+     - -64
+   * - output tail
+     - 99
+     - 31
+     - 99
+     - 33
+     - 102
+     - 31
+   * - off-leg share (%)
+     - 0.15
+     - 0.15
+     - 0.22
+     - 0.16
+     - 0.19
+     - 0.14
 
-The output stage's tails still enter triode at 85 C and 1.08 V. They are not a row; the gain at that crossing is a row of its own and is met. The tuner tails read -155 mV at ff, -40 C until the bench judged the legs that the code selects: the unselected legs' tails sit at VSS and carry 0.03 to 0.7 uA a finger on average there, under a tenth of a selected leg's, which the bench had counted by their peak (failure notes, Review bench judged an unselected leg). No select switch passes it: it is the 2fo swing that the wiring couples in from the neighbouring selected legs' tails, which the unselected tail device returned to VSS through its triode channel until switches on both its ends floated it (failure notes, Current in unselected tuner legs).
+Every group that has a row meets it. Against the plan's 50 mV, these keep less, and why:
 
-Every figure of this section comes from the clean-clone run in which each run of a trim after its first resumes from the state that the previous one left. Against the run before that change the solve is the same; a refinement that lands one LSB apart picks another code at ss_cold (HRR1 37.3 dB against 29.0 dB), the headroom figures move by up to 7 mV, and the ten mismatch samples give 0.007 to 2.56 deg of phase error against 0.32 to 2.49 deg. At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml) the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB.
+- Fold sources, 32 and 33 mV at ss. The common-gate bias sets the fold node, which shares the room at 1.08 V between the fold sources and the switching pair under them; the switching pair keeps only 51 mV at ff, 85 C, so lowering the fold node for the fold sources takes it from the switching pair. The ``fold_headroom`` row holds them at 0 mV or more.
+- Gain-stage tails, 7 to 13 mV at 85 C, and output tail, 31 to 33 mV at 85 C. The stage's load drops are set by the gain row at ss, 85 C, 1.08 V (-6.45 dB against -8 dB), and the tails' Vdsat is 0.13 to 0.15 V in weak inversion, which width does not lower (failure notes, Output-stage tails at 85 C and 1.08 V). The ``gain_tail_headroom`` and ``output_tail_headroom`` rows hold them at 0 mV or more.
+- Gain-stage pairs, 28 mV at ff, -40 C. The bench prints the group's worst over its ten pairs, and which stage's pair it is was not run down.
+- Tuner cascodes (-30 to -18 mV) and tuner tails (-51 to -25 mV) sit inside triode at 1.08 V by choice: the pairs' common source leaves 200 to 280 mV under them, and the reference sees the same drops, so the leg-to-reference ratio holds (second reading of the changed plan, R6).
+- Output pair, -114 and -64 mV at ff, and 15 mV at tt, -40 C. The pair steers its 1.0 mA tail between two 780 ohm loads (circuit/out_stage.sp), so at the swing's trough one drain falls by up to 0.78 V, which at 1.08 V takes it under the pair's Vdsat for part of the cycle. Why ff alone goes under was not run down. It is not a row: the conversion gain and HRR1 are read at that output, 1.89 dB and 31.4 dB at ff_hot, and the review bench does not measure them at ff, 1.08 V.
+
+The off-leg share is 0.14 to 0.22% at every point, against the 1% aimed at (failure notes, Current in unselected tuner legs). At ss with bcs passives and 1.08 V (signoff/tripler_bcs.toml, the same run) the doubler keeps 17.2 mV at -40 C and 41.5 mV at 85 C, and at 85 C the gain is -7.20 dB and HRR1 38.8 dB.
 
 Cases of the model and the views
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -574,7 +660,7 @@ Cases of the model and the views
    * - V4
      - The model's own code is 4 to 9 LSB off the transistors' on the second axis, so the transistors at the model's code give only 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot (clean-clone run, extracted core).
      - moderate
-     - The model bench trims the transistors first and fits about their code: the tuner's vectors one LSB above and below it on each axis, the held code's harmonics at seven LO levels, and the output stage driven with the held code's whole summing-node waveform, whose own fundamental follows 2 x 3fo - 5fo. The model's code now lands 0, 0 and 1 LSB from the transistors' at tt, ss_cold and ff_hot, where the transistors give 43.1, 41.3 and 48.4 dB (``signoff sim signoff/tripler.toml model``, model against extracted core; failure notes, Model's code off the transistors' on the second axis).
+     - The model bench trims the transistors first and fits about their code: the tuner's vectors one LSB above and below it on each axis, the held code's harmonics at seven LO levels, and the output stage driven with the held code's whole summing-node waveform, whose own fundamental follows 2 x 3fo - 5fo. The model's code now lands within 1 LSB of the transistors' on each axis at every corner (main and second axis 0 and 1 LSB at tt and ss_cold, 1 and 1 LSB at ff_hot), where the transistors give 37.6, 36.2 and 30.8 dB against 42.1, 41.3 and 31.7 dB at their own code (model bench in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba, model against extracted core; failure notes, Model's code off the transistors' on the second axis).
      - ``model_code_hrr1`` row; ``model.code_error_main_lsb``, ``model.code_error_second_lsb`` and ``model.level_fund_error_db``, printed by the model bench
    * - V5
      - In the phase-noise decks the frozen LO did not reach the gates, which the LO reaches only through coupling capacitors, so .noise saw a tripler at rest.
@@ -582,7 +668,7 @@ Cases of the model and the views
      - Every net is held at its transient voltage through 1 H to a source, so the operating point is the transient's instant while the inductors stay open at 3fo.
      - ``tests/test_phase_noise.py``; doc/phase-noise.md
    * - V6
-     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 5, 5 and 6 dB below that level at tt, ss_cold and ff_hot, and 6 dB above it at ss_cold, where the gain also falls under -8 dB from +5 dBm, while it holds to +6 dBm at tt and ff_hot (make sweep-pin, model fitted about the extracted core's trimmed code, cascoded tuner and coupled output stage).
+     - With the code trimmed at 0 dBm and held, the model's HRR1 falls under 25 dB 6, 4 and 6 dB below that level at tt, ss_cold and ff_hot, and 6 dB above it at ss_cold, where the gain also falls under -8 dB from +5 dBm, while it holds to +6 dBm at tt and ff_hot (make sweep-pin of 2026-12-24, model fitted about the extracted core's trimmed code, cascoded tuner, coupled output stage and the longer settle after large code steps).
      - moderate
      - The specification holds its rows at 0 dBm, and the trim is a procedure of use at the LO level of use; the datasheet's trim section and the sweep record say so. The feedthrough and the tuner's vector follow the LO level by different laws. The datasheet's level table names the swept levels that lie within the model's measured accuracy (case V4).
      - doc/sweep-pin.md (make sweep-pin), model
@@ -634,5 +720,5 @@ Two changes were read before they were built into the product: the tuner legs ca
    * - R7
      - The extracted core grows from 1396 to about 1680 transistors a path, which lengthens the mismatch samples.
      - minor
-     - Measured in the clean-clone run of .ci/run.
+     - The clean-clone run of .ci/run took about 95 minutes with every finger of the mismatch samples simulated. Mismatch samples now simulate the combined fingers, as the kit samples a device with m, the held points of a process share one trim, and the model bench runs its level runs side by side (failure notes, Sign-off run over the hour).
      - CI run time

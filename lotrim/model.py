@@ -4,6 +4,8 @@ import math
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,6 +18,7 @@ SOURCE = deck.ROOT / "model" / "tripler.va"
 LEVELS_DBM = (-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0)  # LO available power of the fit runs
 STEPPED_DBM = (-6.0, 0.0, 6.0)         # fit runs that also step the code
 COMPARED_DBM = (-6.0, -3.0, 0.0, 3.0, 6.0)  # levels at which the model meets the transistors at the held code
+LEVEL_WORKERS = 4  # transistor runs at the held code that run side by side, one ngspice of one thread each
 TONE_SHARE = 0.1                       # fundamental test tone against the drive's 3fo
 EXTRA_LOAD = 50e-15                    # second output load of the stage runs, beside the bench's own
 MODEL_REFINEMENTS = 4                  # the model's runs take seconds
@@ -419,13 +422,15 @@ class ModelBench:
         self.corner = corner
         self.transistor = Trim(corner, TRANSISTOR_REFINEMENTS)
         self.transients = {"transistor": 0, "stage": 0, "model": 0}
+        self.counting = threading.Lock()
         self.held = {}
 
     def run(self, kind, run, text, probes):
         table = self.corner.folder / f"{run.name}.txt"
         table.unlink(missing_ok=True)
         deck.ngspice(self.corner.folder, run.name, text(table.name))
-        self.transients[kind] += 1
+        with self.counting:
+            self.transients[kind] += 1
         found = spectrum.read_table(table, [name for name, _ in probes])
         names = [name for name, _ in probes]
         return [spectrum.measure(found, names, run.frequency, deck.PERIODS, segment.end) for segment in run.segments]
@@ -445,9 +450,7 @@ class ModelBench:
                 key = (MAIN if axis == "main" else SECOND)[path]
                 stepped[key] += step[path] or 0
             segments.append(Segment(stepped, deck.STEP_SETTLE_PERIODS))
-        found = self.transistor_run(segments, f"fit_{label(dbm)}dbm", dbm)
-        self.held[dbm] = found[0]
-        return found
+        return self.transistor_run(segments, f"fit_{label(dbm)}dbm", dbm)
 
     def held_run(self, codes, dbm):
         """The transistors at the held code at one LO level."""
@@ -490,18 +493,29 @@ class ModelBench:
                           i_out=max(self.corner.vdd - nominal["side_a"][0].real, 0.0) * g_out)
         return parameters
 
+    def level_runs(self, codes, steps):
+        """{dbm: phasors} of every transistor run at the held code that the fit and the comparison
+        need, the fit runs with their code steps. None depends on another, so they run side by side."""
+        with ThreadPoolExecutor(LEVEL_WORKERS) as pool:
+            started = {dbm: pool.submit(self.fit_run, codes, steps, dbm) if dbm in STEPPED_DBM
+                       else pool.submit(self.held_run, codes, dbm)
+                       for dbm in sorted(set(LEVELS_DBM) | set(COMPARED_DBM), key=lambda dbm: dbm not in STEPPED_DBM)}
+            found = {dbm: run.result() for dbm, run in started.items()}
+        for dbm, run in found.items():
+            self.held[dbm] = run[0] if dbm in STEPPED_DBM else run
+        return found
+
     def fit(self, codes):
         """Every parameter from block runs about the transistors' trimmed codes."""
         steps = fit_steps(codes)
+        runs = self.level_runs(codes, steps)
         bases, waveforms = {}, {}
         for dbm in LEVELS_DBM:
+            held = self.held[dbm]
             if dbm in STEPPED_DBM:
-                found = self.fit_run(codes, steps, dbm)
-                held = found[0]
-                phasors = {path: summing_phasors(found, path, [(axis, side, step[path]) for axis, side, step in steps])
+                phasors = {path: summing_phasors(runs[dbm], path, [(axis, side, step[path]) for axis, side, step in steps])
                            for path in PATHS}
             else:
-                held = self.held[dbm] = self.held_run(codes, dbm)
                 phasors = {path: held_phasors(held, path) for path in PATHS}
             bases[pin_amplitude(held)] = phasors
             lo = held["lo_i"][1]

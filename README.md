@@ -26,24 +26,25 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
 
 ## Results
 
-Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run (build/signoff/tripler), except the model's rows, which compare the Verilog-A model with those transistors. The datasheet (doc/datasheet.md, written by `make datasheet` from that run) holds the same figures with their plots, the mismatch set, the input-level sweep and the phase-noise estimate. Every run simulates the extraction with each device's identical parallel fingers written once with m, which is the same circuit without mismatch (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time. In a mismatch sample the kit's model draws once for such an instance, with the threshold spread of its fingers' mean and the width and length spread of one finger, so the samples are wider than with every finger drawn apart.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler), except the model's rows, which compare the Verilog-A model with those transistors. The datasheet (doc/datasheet.md, written by `make datasheet` from that run) holds the same figures with their plots, the mismatch set, the input-level sweep and the phase-noise estimate. Every run simulates the extraction with each device's identical parallel fingers written once with m, which is the same circuit without mismatch (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time. In a mismatch sample the kit's model draws once for such an instance, with the threshold spread of its fingers' mean and the width and length spread of one finger, so the samples are wider than with every finger drawn apart.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| H3 over every other tone after trim (dB) | >= 0 | 28.0 | 23.9 | 24.3 | met |
-| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 30.2 | 37.3 | 37.1 | met |
-| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 15.5 to 26.2 | 13.1 to 25.7 | 16.5 to 29.1 | unmet at ss, 85 C, 1.08 V, pending |
-| Conversion gain (dB) | >= -8 | 0.3 | -3.5 | 1.7 | met |
-| Output phase error (deg) | <= 3 | 0.57 (2.56 worst of ten mismatch samples) | 0.18 | 0.09 | met |
-| Bias start-up at -40 and 85 C (ns) | <= 200 | 31.9 to 33.1 | 34.1 to 34.7 | 30.6 to 30.7 | met |
-| Power at tt (mW) | <= 14 | 13.46 | | | met |
-| HRR2 (dB), printed | | 28.0 | 23.9 | 35.4 | |
-| HRR1 at tt, stretch (dB) | >= 35 | 30.2 | | | missed |
-| Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.042 | 0.051 | 0.033 | met |
-| Model gain against the transistors, absolute difference (dB) | <= 1 | 0.052 | 0.052 | 0.017 | met |
-| Model HRR1 after the model's own trim (dB), printed | | 39.4 | 37.9 | 35.8 | |
+| H3 over every other tone after trim (dB) | >= 0 | 26.4 | 30.6 | 21.7 | met |
+| HRR1 after trim, worst of 800, 813.5 and 827 MHz (dB) | >= 25 | 40.8 | 40.2 | 31.4 | met |
+| HRR1 with the code held from 27 C and 1.2 V (dB) | >= 15 | 31.0 to 40.4 | 21.2 to 36.5 | 27.9 to 35.2 | met |
+| Conversion gain (dB) | >= -8 | -0.10 | -4.40 | 1.89 | met |
+| Output phase error (deg) | <= 3 | 0.01 (1.23 worst of ten mismatch samples) | 0.02 | 0.03 | met |
+| Bias start-up at -40 and 85 C (ns) | <= 200 | 32.2 to 32.5 | 32.2 to 33.8 | 30.6 to 31.0 | met |
+| Power at tt (mW) | <= 14 | 13.39 | | | met |
+| HRR2 (dB), printed | | 35.1 | 30.6 | 37.9 | |
+| HRR1 at tt, stretch (dB) | >= 35 | 40.8 | | | met |
+| Settling drift in the FFT windows (main-axis LSB) | <= 0.1 | 0.041 | 0.045 | 0.052 | met |
+| Model gain against the transistors, absolute difference (dB) | <= 1 | 0.107 | 0.116 | 0.048 | met |
+| Model HRR1 after the model's own trim (dB) | >= 25 | 38.1 | 36.4 | 30.8 | met |
+| HRR1 of the transistors at the model's code (dB) | >= 25 | 37.6 | 36.2 | 30.8 | met |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V. Rows of our own hold the doubler and the tuner pairs in saturation at 1.08 V at both temperature ends (both met), two more judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.10 dB and 30.0 dB, both met), and one holds the model's own trim at 25 dB of HRR1 or more at every corner (35.8 dB at worst, met). A stretch row prints the largest current in the tail of a tuner leg that the code leaves unselected, against a selected one's, with an aim of 1% (failure notes, Current in unselected tuner legs). Switches that float an unselected leg's tail device now hold it under 0.2% on the extracted core, but they raise the settling drift at ff_hot to 0.114 LSB, over its row (both from runs after the clean-clone one). The trimmed codes, the feedthrough and the headroom of every signal device are in the design review (Figures after the redesign). The range-crossing record (`make crossings`, extracted core, made before the runs resumed from saved state) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.4 mW). The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 15.1 mV at -40 C and 41.1 mV at 85 C, and at 85 C the gain is -7.19 dB and HRR1 42.3 dB (extracted core).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives worst case) and ff_hot (ff, 1.32 V, 85 C, passives best case). The held row's range spans -40 and 85 C at 1.08 and 1.32 V; its worst point is ss, 85 C, 1.08 V, where the summing node carries the fundamental that sets it (design review, Figures after the redesign). Rows of our own hold the doubler, the fold sources, the output stage's gain-stage tails and output tail at 0 mV or more of Vds - Vdsat and the tuner pairs at 50 mV, at 1.08 V at both temperature ends (all met; the least are 58, 32, 7, 31 and 177 mV), judge the gain and HRR1 at the ss, 85 C, 1.08 V crossing (-6.45 dB and 37.2 dB, both met), and hold the model's own trim and the transistors at the model's code at 25 dB of HRR1 or more at every corner. A stretch row prints the largest current in the tail of a tuner leg that the code leaves unselected, against a selected one's, with an aim of 1%: 0.14 to 0.22% (failure notes, Current in unselected tuner legs). The trimmed codes, the feedthrough, the held fundamental's split and the headroom of every signal device group are in the design review (Figures after the redesign), which says which groups keep less than the plan's 50 mV and why. The range-crossing record (`make crossings`, extracted core, rerun on 2026-12-24 with the longer settle after large code steps) meets every row of the tripler, review and start-up benches at every crossing; its one non-zero exit is the tt-only power row read at ff with wcs passives (16.3 mW), and the settling figure is 0.066 LSB at that crossing. The crossing of ss transistors with bcs passives at 1.08 V, where the schematic first missed, is signoff/tripler_bcs.toml, a configuration of our own: the doubler keeps 17.2 mV at -40 C and 41.5 mV at 85 C, and at 85 C the gain is -7.20 dB and HRR1 38.8 dB (extracted core, the same clean-clone run).
 
 ## Layout
 
@@ -93,15 +94,16 @@ The model bench (`make model-check`, lotrim/model.py) runs at the corner under t
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model's code (CII, CIQ, CQI, CQQ) | -33, 3, -3, -33 | -34, 1, -1, -34 | -31, 5, -5, -31 |
-| Transistors' code | -33, 3, -3, -33 | -34, 1, -1, -34 | -31, 5, -5, -30 |
-| Code difference, main and second axis (LSB) | 0, 0 | 0, 0 | 1, 0 |
-| HRR1 of the transistors at the model's code (dB) | 43.1 | 41.3 | 48.4 |
-| Gain, model against transistors (dB) | 0.0004 | 0.0034 | 0.034 |
-| Largest fundamental difference, -6 to +6 dBm (dB re 3fo) | -50.3 | -40.4 | -48.1 |
-| CPU time (minutes) | 9.8 | 7.9 | 11.5 |
+| Model's code (CII, CIQ, CQI, CQQ) | -28, -1, 1, -28 | -28, 0, 0, -28 | -28, -2, 2, -28 |
+| Transistors' code | -28, -2, 2, -28 | -28, -1, 1, -28 | -29, -1, 1, -29 |
+| Code difference, main and second axis (LSB) | 0, 1 | 0, 1 | 1, 1 |
+| HRR1 of the transistors at the model's code (dB) | 37.6 | 36.2 | 30.8 |
+| HRR1 of the transistors at their own code (dB) | 42.1 | 41.3 | 31.7 |
+| Gain, model against transistors (dB) | 0.107 | 0.116 | 0.048 |
+| Largest fundamental difference, -6 to +6 dBm (dB re 3fo) | -51.9 | -44.6 | -52.4 |
+| CPU time (minutes) | 22.3 | 14.1 | 24.3 |
 
-Every figure of the table compares the model with the extracted-core transistors, from `signoff sim signoff/tripler.toml model --corner CORNER -j 1 --out build/model_v5_CORNER`, run on a machine shared with other work. The largest difference sits at +3 dBm at every corner. The row model_code_hrr1 holds the transistors at the model's code to 25 dB of HRR1 at every corner. The model serves the input-level sweep (`make sweep-pin`), and the datasheet's level table names the swept levels that lie within this measured accuracy. The product's trim still runs on the transistors (design review, Cases of the model and the views, V4).
+Every figure of the table compares the model with the extracted-core transistors, from the model bench in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler/spec/model), where it ran beside the other jobs of the sign-off run. The largest difference sits at -6 dBm at tt and ss_cold and at -3 dBm at ff_hot. The rows model_hrr1_trim and model_code_hrr1 hold the model's own trim and the transistors at the model's code to 25 dB of HRR1 at every corner (30.8 dB at worst, ff_hot). The model serves the input-level sweep (`make sweep-pin`), and the datasheet's level table names the swept levels that lie within this measured accuracy. The product's trim still runs on the transistors (design review, Cases of the model and the views, V4).
 
 ## Using it
 
