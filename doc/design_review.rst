@@ -402,7 +402,7 @@ Cases of the corner closure
 Figures after the redesign
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Extracted core in both paths, with the bias and the output stage as schematics, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler). The circuit is the one of the second reading: the tuner's legs cascoded on a bias line, the two paths' output stages coupled in quadrature at G2 and G3, and the unselected legs' tail devices floated by switches on both ends. The trim's refinements null the summing node and the code of the run with the best worse path is kept, and a code step that deselects 16 unit cells or more settles two periods longer (failure notes, Settling at ff with wcs passives).
+Extracted core in both paths, with the bias and the output stage as schematics, from ``signoff run signoff/tripler.toml`` in the clean-clone run of .ci/run of 2026-12-24 on commit eea0186 (build/signoff/tripler). The circuit is the one of the second reading: the tuner's legs cascoded on a bias line, the two paths' output stages coupled in quadrature at G2 and G3, and the unselected legs' tail devices floated by switches on both ends. The trim's refinements null the summing node and the code of the run with the best worse path is kept, and a code step that deselects 16 unit cells or more settles two periods longer (failure notes, Settling at ff with wcs passives).
 
 .. list-table::
    :header-rows: 1
@@ -660,7 +660,7 @@ Cases of the model and the views
    * - V4
      - The model's own code is 4 to 9 LSB off the transistors' on the second axis, so the transistors at the model's code give only 20.7, 16.2 and 22.1 dB of HRR1 at tt, ss_cold and ff_hot (clean-clone run, extracted core).
      - moderate
-     - The model bench trims the transistors first and fits about their code: the tuner's vectors one LSB above and below it on each axis, the held code's harmonics at seven LO levels, and the output stage driven with the held code's whole summing-node waveform, whose own fundamental follows 2 x 3fo - 5fo. The model's code now lands within 1 LSB of the transistors' on each axis at every corner (main and second axis 0 and 1 LSB at tt and ss_cold, 1 and 1 LSB at ff_hot), where the transistors give 37.6, 36.2 and 30.8 dB against 42.1, 41.3 and 31.7 dB at their own code (model bench in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba, model against extracted core; failure notes, Model's code off the transistors' on the second axis).
+     - The model bench trims the transistors first and fits about their code: the tuner's vectors one LSB above and below it on each axis, the held code's harmonics at seven LO levels, and the output stage driven with the held code's whole summing-node waveform, whose own fundamental follows 2 x 3fo - 5fo. The model's code now lands within 1 LSB of the transistors' on each axis at every corner (main and second axis 0 and 1 LSB at tt and ss_cold, 1 and 1 LSB at ff_hot), where the transistors give 37.6, 36.2 and 30.8 dB against 42.1, 41.3 and 31.7 dB at their own code (model bench in the clean-clone run of .ci/run of 2026-12-24 on commit eea0186, model against extracted core; failure notes, Model's code off the transistors' on the second axis).
      - ``model_code_hrr1`` row; ``model.code_error_main_lsb``, ``model.code_error_second_lsb`` and ``model.level_fund_error_db``, printed by the model bench
    * - V5
      - In the phase-noise decks the frozen LO did not reach the gates, which the LO reaches only through coupling capacitors, so .noise saw a tripler at rest.
@@ -720,5 +720,5 @@ Two changes were read before they were built into the product: the tuner legs ca
    * - R7
      - The extracted core grows from 1396 to about 1680 transistors a path, which lengthens the mismatch samples.
      - minor
-     - The clean-clone run of .ci/run took about 95 minutes with every finger of the mismatch samples simulated. Mismatch samples now simulate the combined fingers, as the kit samples a device with m, the held points of a process share one trim, and the model bench runs its level runs side by side (failure notes, Sign-off run over the hour).
+     - The clean-clone run of .ci/run took about 95 minutes with every finger of the mismatch samples simulated. Mismatch samples now simulate the combined fingers, as the kit samples a device with m, the held points of a process share one trim, and the model bench runs its level runs side by side; the clean-clone run on commit eea0186 took 41.0 minutes (failure notes, Sign-off run over the hour).
      - CI run time

@@ -470,7 +470,9 @@ def mismatch_section(configuration):
         "## Mismatch",
         f"Each sample draws its own device mismatch with a fixed seed at {values[0].point.corner}, trims itself and is measured "
         f"at {TRIM_FREQUENCY / 1e6:g} MHz ({run_name(configuration)}, {configuration.source(row)}). "
-        f"The set holds {count}.",
+        f"The set holds {count}. Each device's identical parallel fingers are simulated as one instance with m, for "
+        "which the kit's model draws the threshold spread of the fingers' mean and the width and length spread of one "
+        "finger, so the set is wider than with every finger drawn apart.",
         table(["Sample", f"Phase error ({row.unit})", "HRR1 (dB)", "Gain (dB)"], lines),
         f"The worst phase error is {number(chosen.value, row.unit)} {row.unit} at sample {chosen.point.sample}, "
         f"against {row.limits} {row.unit} ({configuration.status(row)}). {set_spread(values, row.unit)}",

@@ -26,7 +26,7 @@ The output I/Q sequence is reversed against the input. The input's Q lags I by 9
 
 ## Results
 
-Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler), except the model's rows, which compare the Verilog-A model with those transistors. The datasheet (doc/datasheet.md, written by `make datasheet` from that run) holds the same figures with their plots, the mismatch set, the input-level sweep and the phase-noise estimate. Every run simulates the extraction with each device's identical parallel fingers written once with m, which is the same circuit without mismatch (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time. In a mismatch sample the kit's model draws once for such an instance, with the threshold spread of its fingers' mean and the width and length spread of one finger, so the samples are wider than with every finger drawn apart.
+Every figure below comes from ngspice with both paths' core_path extracted from its layout (capacitance only) and the bias and output stage as schematics, from `signoff run signoff/tripler.toml` in the clean-clone run of .ci/run of 2026-12-24 on commit eea0186 (build/signoff/tripler), except the model's rows, which compare the Verilog-A model with those transistors. The datasheet (doc/datasheet.md, written by `make datasheet` from that run) holds the same figures with their plots, the mismatch set, the input-level sweep and the phase-noise estimate. Every run simulates the extraction with each device's identical parallel fingers written once with m, which is the same circuit without mismatch (at tt the figures agree with the finger-by-finger netlist to every printed digit) in a fifth of the time. In a mismatch sample the kit's model draws once for such an instance, with the threshold spread of its fingers' mean and the width and length spread of one finger, so the samples are wider than with every finger drawn apart.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -58,9 +58,9 @@ One path's core, tuner and buffer are drawn as the cell core_path by layout/core
 | DRC (kit deck), LVS | zero errors, match |
 | Wiring capacitance, whole cell | 3932 fF |
 | Wiring on each core output (x_p, x_n) | 185 and 184 fF, 19 fF between the two |
-| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 25.0, 26.9 and 23.4 mV extracted, against the row's 19 mV |
+| 3fo at the summing node, core_path bench (tt, ss_cold, ff_hot) | 25.2, 26.9 and 23.6 mV extracted, against the row's 19 mV |
 
-These figures come from `signoff run signoff/core_path.toml` on the off-leg-mend branch with the floating tuner tails (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 36.3 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
+These figures come from `signoff run signoff/core_path.toml` in the clean-clone run of .ci/run of 2026-12-24 on commit eea0186 (build/signoff/core_path), the wiring from its extracted netlist. The same bench gives 36.3 mV on the schematic at tt (`signoff sim signoff/core_path.toml core_path --corner tt --schematic --out build/cp_sch`). The row's limit follows from the gain row: 0.25 V of 3fo at the output, through an output stage that gives at least 22.5 dB from the summing node.
 
 The configuration signoff/core_path.toml holds the cell's own row and a planted fault, a dropped Via2 on one leg of the tuner, which LVS must catch.
 
@@ -101,9 +101,9 @@ The model bench (`make model-check`, lotrim/model.py) runs at the corner under t
 | HRR1 of the transistors at their own code (dB) | 42.1 | 41.3 | 31.7 |
 | Gain, model against transistors (dB) | 0.107 | 0.116 | 0.048 |
 | Largest fundamental difference, -6 to +6 dBm (dB re 3fo) | -51.9 | -44.6 | -52.4 |
-| CPU time (minutes) | 22.3 | 14.1 | 24.3 |
+| CPU time (minutes) | 23.6 | 14.4 | 26.7 |
 
-Every figure of the table compares the model with the extracted-core transistors, from the model bench in the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba (build/signoff/tripler/spec/model), where it ran beside the other jobs of the sign-off run. The largest difference sits at -6 dBm at tt and ss_cold and at -3 dBm at ff_hot. The rows model_hrr1_trim and model_code_hrr1 hold the model's own trim and the transistors at the model's code to 25 dB of HRR1 at every corner (30.8 dB at worst, ff_hot). The model serves the input-level sweep (`make sweep-pin`), and the datasheet's level table names the swept levels that lie within this measured accuracy. The product's trim still runs on the transistors (design review, Cases of the model and the views, V4).
+Every figure of the table compares the model with the extracted-core transistors, from the model bench in the clean-clone run of .ci/run of 2026-12-24 on commit eea0186 (build/signoff/tripler/spec/model), where it ran beside the other jobs of the sign-off run with four of its transistor runs at a time. The largest difference sits at -6 dBm at tt and ss_cold and at -3 dBm at ff_hot. The rows model_hrr1_trim and model_code_hrr1 hold the model's own trim and the transistors at the model's code to 25 dB of HRR1 at every corner (30.8 dB at worst, ff_hot). The model serves the input-level sweep (`make sweep-pin`), and the datasheet's level table names the swept levels that lie within this measured accuracy. The product's trim still runs on the transistors (design review, Cases of the model and the views, V4).
 
 ## Using it
 

@@ -368,6 +368,8 @@ The clean-clone run of .ci/run on the cascoded tuner with the longer settle afte
 - Run with fixes 1 and 2: the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba took 57.4 minutes. The tripler's configuration checked its rows in 48 minutes and then its two planted faults in 8.6; the model bench, which the row order starts after the held points and the mismatch samples, ended the row checks, and took 22.3, 14.1 and 24.3 CPU-minutes at tt, ss_cold and ff_hot with its runs one at a time. Its tripler, held and review figures agree with those read from the run above to every digit kept from it. The run failed in core_path's configuration (Core bench probing a port as an inner net).
 - Fix 3: the model bench's nine transistor runs at the held code (the fit's seven levels and the comparison's -3 and +3 dBm), which depend on nothing but the trimmed code, run four at a time. At tt the bench then gives the same figures to every printed digit as in the run of commit c98eeba, in 9.5 minutes of wall time and 19.1 CPU-minutes, on a machine with up to three more ngspice runs (`signoff sim signoff/tripler.toml model --corner tt -j 1`, extracted core).
 
+- Outcome: the clean-clone run of .ci/run of 2026-12-24 on commit eea0186, with fixes 1 to 3 and the core bench mended, passed in 41.0 minutes on 8 cores with every configuration signed off. The tripler's configuration checked its rows in 34.9 minutes and its planted faults in 5.8; the model bench started 20 minutes into the run and took 23.6, 14.4 and 26.7 CPU-minutes at tt, ss_cold and ff_hot. The figures of the design review's tables and of the model bench equal those of the run of commit c98eeba to the digits printed there.
+
 ## Core bench probing a port as an inner net
 
 In the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba, core_path's own row gave no value at any corner: ngspice found no vector v(xload.g3p). Since the output stages were coupled in quadrature, G3P and G3N are ports of out_stage, so the core bench's load ties them to top-level nets and the inner name no longer exists.
