@@ -456,12 +456,6 @@ class ModelBench:
         """The transistors at the held code at one LO level."""
         return self.transistor_run([Segment(codes, deck.FIRST_SETTLE_PERIODS)], f"held_{label(dbm)}dbm", dbm)[0]
 
-    def compare_run(self, codes, dbm):
-        """The transistors at the held code at one LO level, from the fit's own run where it made one there."""
-        if dbm not in self.held:
-            self.held[dbm] = self.held_run(codes, dbm)
-        return self.held[dbm]
-
     def stage(self, waveforms):
         """Stage points at every LO level, and its own output load at 0 dBm, from path I's summing node.
 
@@ -610,7 +604,7 @@ def model(corner):
         check = trimmed_result
     else:
         check = bench.transistor.measure(codes, TRIM_FREQUENCY, "transistor_check")
-    errors = {dbm: fundamental_error(bench.model_held(trimmed, dbm), bench.compare_run(trimmed, dbm))
+    errors = {dbm: fundamental_error(bench.model_held(trimmed, dbm), bench.held[dbm])
               for dbm in COMPARED_DBM}
     bench.transients["transistor"] += bench.transistor.transients
 
