@@ -192,12 +192,12 @@ def shared_trim(corner):
     The four held points of a process trim at the same 27 C and 1.2 V with the same netlist, so
     the first of them to take the lock trims and keeps the result, and the others read it. The
     key is a hash of all that the trim reads: the model cards at the trim point (not the header's
-    title, which names the held point), the netlist and the trim's own code. A trim that fails
-    keeps nothing, and the next run tries it again."""
+    title, which names the held point), the netlist and the source of the lotrim package. A trim
+    that fails keeps nothing, and the next run tries it again."""
     cards = "\n".join(line for line in corner.header.splitlines() if not line.startswith("*"))
     key = hashlib.sha256()
     for text in (cards, corner.netlist.read_text(),
-                 *(Path(deck.__file__).with_name(name).read_text() for name in ("bench.py", "deck.py", "solve.py", "figures.py", "spectrum.py"))):
+                 *(source.read_text() for source in sorted(Path(deck.__file__).parent.glob("*.py")))):
         key.update(text.encode())
         key.update(b"\0")
     TRIMS.mkdir(parents=True, exist_ok=True)

@@ -79,7 +79,7 @@ Codes are static CMOS levels. Bit 6 is the sign (1 is negative) and bits 5..0 th
 
 ## Trim
 
-The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code, each nulling the summing node. The code of the run whose worse path has the best HRR1 at the output is kept whole, since the coupled output stages make each path's output depend on both summing nodes. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 6 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 8 periods before its window. A step that deselects 16 unit cells or more on an axis settles two periods longer, because each deselected leg's floating tail kicks the tuner's cascode bias line. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record. The held bench trims at 27 C and 1.2 V with the process and passives of its corner, which is the same trim at each of its four points, so the first of them to run makes it and the others read it (build/trims, keyed by a hash of the model cards, the netlist and the trim's code).
+The trim is a product procedure that the benches run at the corner under test. One transient steps the codes through zero, +32 on each path's main axis and +32 on its second axis. The fundamental phasors at the summing node give the feedthrough and the two tuner vectors of each path, and a 2 x 2 solve gives the code, which is rounded and clamped to 63. A verify transient measures the output at that code, and up to two more transients solve again around the verified code, each nulling the summing node. The code of the run whose worse path has the best HRR1 at the output is kept whole, since the coupled output stages make each path's output depend on both summing nodes. The harmonics come from an FFT over a whole number of LO periods resampled to a uniform grid: a 4-period window after 12 periods of settling from the LO's start, or 6 after a code step. Each run after a trim's first starts from the node voltages that the previous run left at a whole LO period, steps its code just after the start and settles 8 periods before its window. A step that deselects 16 unit cells or more on an axis settles two periods longer, because each deselected leg's floating tail kicks the tuner's cascode bias line. The tuner's unit follows the LO's arrival, so the `settling` row holds the change of the summing node's fundamental between the window's two halves under 0.1 main-axis LSB. The measurement refuses a short, truncated, garbled or uneven record. The held bench trims at 27 C and 1.2 V with the process and passives of its corner, which is the same trim at each of its four points, so the first of them to run makes it and the others read it (build/trims, keyed by a hash of the model cards, the netlist and the lotrim package's source).
 
 ## Model
 

@@ -363,7 +363,7 @@ The range-crossing record found the settling row missed at ff, 1.32 V, 85 C with
 The clean-clone run of .ci/run on the cascoded tuner with the longer settle after large code steps took about 95 minutes on 8 cores, against the 60 that the held-code work allows (the run of 2026-12-24 on commit 3468fe5; the machine was restarted before its logs were kept, so its times are the ones read from its run folders while it ran). Its ten mismatch samples, each of which simulated every finger, took about 37 minutes each under the load of ten jobs at once, each held point 16 to 20 minutes and the model bench about 25 minutes a corner.
 
 - Cause: a mismatch sample simulated Magic's extraction with every finger a device of its own, several times the work of the combined netlist (Sign-off run over its half hour); and each of the four held points of a process trimmed again at the same 27 C and 1.2 V, nine trims of twelve that repeat another.
-- Fix 1: the held points of a process share one trim. The first of them to take a lock in build/trims trims and keeps the result, under a hash of the model cards at the trim point, the netlist and the trim's code, and the others read it. At tt the four points read the same code (-28, -2, 2, -28), three of them from the kept trim, and the held point at 1.08 V gives 40.45 dB at -40 C and 30.96 dB at 85 C, against 40.4 and 31.0 dB in the run above (`signoff sim signoff/tripler.toml held --corner tt -j 4`, extracted core).
+- Fix 1: the held points of a process share one trim. The first of them to take a lock in build/trims trims and keeps the result, under a hash of the model cards at the trim point, the netlist and the lotrim package's source, and the others read it. At tt the four points read the same code (-28, -2, 2, -28), three of them from the kept trim, and the held point at 1.08 V gives 40.45 dB at -40 C and 30.96 dB at 85 C, against 40.4 and 31.0 dB in the run above (`signoff sim signoff/tripler.toml held --corner tt -j 4`, extracted core).
 - Fix 2: mismatch samples simulate the combined netlist as well. The kit's mismatch model draws once for an instance with m, with the threshold and mobility-factor spread scaled by 1/sqrt(m W L), which is the spread of the mean of m fingers drawn apart; only the width and length draws keep the spread of one finger, so a combined device varies up to sqrt(m) times more in width and length than its fingers drawn apart. A sample of the combined netlist is therefore wider, which makes the phase-error row harder, not easier. When this was first weighed (Sign-off run over its half hour), the circuit of that time gave 0.43 to 4.81 deg with combined fingers and was kept per finger; the present circuit gives 0.012 to 1.23 deg of phase error and 37.0 to 43.2 dB of HRR1 (sample 7 the worst, `signoff sim signoff/tripler.toml mismatch --corner tt -j 2`, extracted core, combined) against 0.026 to 0.806 deg and 37.1 to 41.2 dB with every finger apart in the run above. A sample took about 6 minutes with eight ngspice runs on the machine, against about 37.
 - Run with fixes 1 and 2: the clean-clone run of .ci/run of 2026-12-24 on commit c98eeba took 57.4 minutes. The tripler's configuration checked its rows in 48 minutes and then its two planted faults in 8.6; the model bench, which the row order starts after the held points and the mismatch samples, ended the row checks, and took 22.3, 14.1 and 24.3 CPU-minutes at tt, ss_cold and ff_hot with its runs one at a time. Its tripler, held and review figures agree with those read from the run above to every digit kept from it. The run failed in core_path's configuration (Core bench probing a port as an inner net).
 - Fix 3: the model bench's nine transistor runs at the held code (the fit's seven levels and the comparison's -3 and +3 dBm), which depend on nothing but the trimmed code, run four at a time. At tt the bench then gives the same figures to every printed digit as in the run of commit c98eeba, in 9.5 minutes of wall time and 19.1 CPU-minutes, on a machine with up to three more ngspice runs (`signoff sim signoff/tripler.toml model --corner tt -j 1`, extracted core).
