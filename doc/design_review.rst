@@ -708,7 +708,7 @@ Two changes were read before they were built into the product: the tuner legs ca
      - The refinements null the summing node, the code of the run with the best worse path is kept whole, and the held split steps one path at a time and solves the coupled outputs.
      - ``tests/test_bench.py``, ``tests/test_solve.py``; ``hrr1_trim`` row
    * - R5
-     - With the LO applied Q-leading, the couplers work against 3fo and the output falls 10 to 14 dB, so the tripler reads as dead.
+     - With the LO applied Q-leading, the couplers work against 3fo and the output falls, so the tripler reads as dead.
      - moderate
      - The LO sequence is a requirement of the IP, stated in the port table and the datasheet.
      - README, Ports

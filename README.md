@@ -4,7 +4,7 @@ This IP multiplies an 800 to 827 MHz quadrature LO by three, to 2.40 to 2.48 GHz
 
 Each of the two paths is a single-balanced sub-harmonic tripler with current reuse: a parallel doubler pair driven by the other LO axis sits under a switching pair driven by the path's own axis. The doubler has no tail and runs near class B. A vector tuner adds a fundamental current at the core outputs, built from both LO axes with a sign and six binary-weighted bits per axis. Its main-axis legs switch on the core's own switching-pair gates, and its unit current comes from a replica of the doubler, so the tuner's vector follows the core's feedthrough over supply and temperature. Each leg's tail sits under a cascode whose twin holds the tail reference at the same Vds, so the unit does not follow VDD through the pairs' common source. A folded common-gate buffer with unit current gain carries the sum to the summing node S. A constant-gm bias with start-up feeds the doubler's gate bias, the buffer and the output stage. The output stage amplifies S and drives 100 fF per side. The two paths' output stages are coupled in quadrature at two of their gain-stage outputs, which makes a complex band-pass near 3fo for the output's sequence and rejects the fundamental and 5fo, which come in the other sequence. This keeps the stage from making fundamental of its own out of 5fo in its limiting stages. The core, tuner and buffer of one path are drawn as one cell, core_path, and every row simulates its extraction.
 
-The output I/Q sequence is reversed against the input. The input's Q lags I by 90 deg, and at 3fo the output's Q leads I by 90 deg, as the third harmonic of a -90 deg phase implies. The LO must be applied in that sequence: with Q leading I at the input, the quadrature coupling of the output stages works against 3fo, and the output falls by 10 to 14 dB.
+The output I/Q sequence is reversed against the input. The input's Q lags I by 90 deg, and at 3fo the output's Q leads I by 90 deg, as the third harmonic of a -90 deg phase implies. The LO must be applied in that sequence: with Q leading I at the input, the quadrature coupling of the output stages works against 3fo, and the output falls.
 
 ## Block diagram
 
